@@ -1,6 +1,7 @@
 * mdac_core: OTA, capacitor array and switches of the flip-around stage
 
 * two switch units in parallel
+* Terminal A carries the PMOS well, so it goes on the low-impedance side, and never on a summing node.
 .subckt sw2 A B ON ONB VSS
 x1 A B ON ONB VSS switches
 x2 A B ON ONB VSS switches
@@ -23,8 +24,8 @@ xcap ATP ATN ASP ASN AFP AFN BTP BTN BSP BSN BFP BFN DUMP DUMN VCMI mdac
 * pair A
 xatopp VCMI ATP ATOP ATOP_B VSS switches
 xatopn VCMI ATN ATOP ATOP_B VSS switches
-xasump SUMP ATP ASUM ASUM_B VSS sw2
-xasumn SUMN ATN ASUM ASUM_B VSS sw2
+xasump ATP SUMP ASUM ASUM_B VSS sw2
+xasumn ATN SUMN ASUM ASUM_B VSS sw2
 xacfop OUTP AFP ACFO ACFO_B VSS sw2
 xacfon OUTN AFN ACFO ACFO_B VSS sw2
 xacsop OUTP ASP ACSO ACSO_B VSS sw2
@@ -44,8 +45,8 @@ xainfn VINN AFN AIN AIN_B VSS switches
 * pair B
 xbtopp VCMI BTP BTOP BTOP_B VSS switches
 xbtopn VCMI BTN BTOP BTOP_B VSS switches
-xbsump SUMP BTP BSUM BSUM_B VSS sw2
-xbsumn SUMN BTN BSUM BSUM_B VSS sw2
+xbsump BTP SUMP BSUM BSUM_B VSS sw2
+xbsumn BTN SUMN BSUM BSUM_B VSS sw2
 xbcfop OUTP BFP BCFO BCFO_B VSS sw2
 xbcfon OUTN BFN BCFO BCFO_B VSS sw2
 xbcsop OUTP BSP BCSO BCSO_B VSS sw2
