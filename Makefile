@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := switches mdac ota comparator ladder bias phasegen header
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test pytest signoff clean
+.PHONY: all netlists test pytest signoff clean crossings duty
 
 JOBS ?= 4
 
@@ -28,6 +28,23 @@ pytest:
 
 signoff: all
 	signoff run signoff/ascycle.toml -j $(JOBS)
+
+# Sweeps outside CI. What signoff prints, failures too, goes into doc/benches.md.
+CROSSING_BENCHES := switch_ron cap_ratio ota comparator_trip ladder startup phasegen core_loop loop residue
+CROSSING_CORNERS := ss_85C_1v08,ff_85C_1v08,ff_0C_1v32,ss_0C_1v08_bcs,ff_85C_1v32_wcs,ss_85C_1v08_bcs
+
+crossings: all
+	@mkdir -p build
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
+		> build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; \
+	python3 -m measure.sweep_table build/crossings.txt doc/benches.md crossings \
+		--command "make crossings" && exit $$status
+
+duty: all
+	@mkdir -p build
+	signoff sim signoff/ascycle.toml converter --corner ss_0C_1v08 --at duty=0.3,0.7 -j $(JOBS) \
+		> build/duty.txt 2>&1; status=$$?; cat build/duty.txt; \
+	python3 -m measure.sweep_table build/duty.txt doc/benches.md duty --command "make duty" && exit $$status
 
 clean:
 	rm -rf build

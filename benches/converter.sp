@@ -1,4 +1,4 @@
-* converter: 16 DC inputs and two over-range recoveries after one wake-up
+* converter: 16 DC inputs after one wake-up
 .include ../spice/ascycle.spice
 .include ../spice/logic_cosim.spice
 .include stimulus.spice
@@ -8,7 +8,7 @@
 ven en_s 0 pwl(0 0 270n 0 271n {vdd})
 ren en_s en 50
 
-* 16 inputs at -0.37 + k*0.04933 V, then +0.45 V, 0 V, -0.45 V and 0 V, one a microsecond. Each
+* 16 inputs at -0.37 + k*0.04933 V, one a microsecond. Each
 * changes about half a conversion before it is sampled: the first TRACK pulse ends 1.8 to 2.2 us after
 * the start, because the power-on reset holds the logic for its first 0.5 to 0.9 us.
 vinp vinp_s 0 pwl(
@@ -19,9 +19,7 @@ vinp vinp_s 0 pwl(
 + 9.41u {vcm+0.02464/2} 10.4u {vcm+0.02464/2} 10.41u {vcm+0.07397/2} 11.4u {vcm+0.07397/2}
 + 11.41u {vcm+0.12330/2} 12.4u {vcm+0.12330/2} 12.41u {vcm+0.17263/2} 13.4u {vcm+0.17263/2}
 + 13.41u {vcm+0.22196/2} 14.4u {vcm+0.22196/2} 14.41u {vcm+0.27129/2} 15.4u {vcm+0.27129/2}
-+ 15.41u {vcm+0.32062/2} 16.4u {vcm+0.32062/2} 16.41u {vcm+0.36995/2} 17.4u {vcm+0.36995/2}
-+ 17.41u {vcm+0.45000/2} 18.4u {vcm+0.45000/2} 18.41u {vcm} 19.4u {vcm}
-+ 19.41u {vcm-0.45000/2} 20.4u {vcm-0.45000/2} 20.41u {vcm})
++ 15.41u {vcm+0.32062/2} 16.4u {vcm+0.32062/2} 16.41u {vcm+0.36995/2})
 vinn vinn_s 0 pwl(
 + 0u {vcm+0.37000/2} 2.4u {vcm+0.37000/2} 2.41u {vcm+0.32067/2} 3.4u {vcm+0.32067/2}
 + 3.41u {vcm+0.27134/2} 4.4u {vcm+0.27134/2} 4.41u {vcm+0.22201/2} 5.4u {vcm+0.22201/2}
@@ -30,9 +28,7 @@ vinn vinn_s 0 pwl(
 + 9.41u {vcm-0.02464/2} 10.4u {vcm-0.02464/2} 10.41u {vcm-0.07397/2} 11.4u {vcm-0.07397/2}
 + 11.41u {vcm-0.12330/2} 12.4u {vcm-0.12330/2} 12.41u {vcm-0.17263/2} 13.4u {vcm-0.17263/2}
 + 13.41u {vcm-0.22196/2} 14.4u {vcm-0.22196/2} 14.41u {vcm-0.27129/2} 15.4u {vcm-0.27129/2}
-+ 15.41u {vcm-0.32062/2} 16.4u {vcm-0.32062/2} 16.41u {vcm-0.36995/2} 17.4u {vcm-0.36995/2}
-+ 17.41u {vcm-0.45000/2} 18.4u {vcm-0.45000/2} 18.41u {vcm} 19.4u {vcm}
-+ 19.41u {vcm+0.45000/2} 20.4u {vcm+0.45000/2} 20.41u {vcm})
++ 15.41u {vcm-0.32062/2} 16.4u {vcm-0.32062/2} 16.41u {vcm-0.36995/2})
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk en
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid track ascycle
@@ -55,8 +51,11 @@ clt track 0 20f
 
 .control
 set num_threads=1
+* ngspice lowers trtol to 1 wherever XSPICE devices sit, which costs the analog many time points;
+* the bridges place their own breakpoints, so the default of 7 is kept.
+set xtrtol=7
 save v(vinp) v(vinn) v(en) v(valid) v(track) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 2n 23.2u 0 1n uic
+tran 2n 18.6u 0 2n uic
 linearize
 let vinp = v(vinp)
 let vinn = v(vinn)

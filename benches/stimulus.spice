@@ -1,5 +1,5 @@
 * common bench stimulus: supply, references through 10 ohm and 100 nF, CLK and EN through 50 ohm with 1 ns edges
-.param vcm=0.55
+.param vcm=0.55 duty=0.5
 
 vsupply vdd 0 {vdd}
 
@@ -13,7 +13,7 @@ vcm_source vcm_s 0 {vcm}
 rvcm vcm_s vcm 10
 cvcm vcm 0 100n
 
-vclock clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+vclock clk_s 0 pulse(0 {vdd} 0 1n 1n {duty*100n-1n} 100n)
 rclock clk_s clk 50
 
 rinp vinp_s vinp 500

@@ -1,7 +1,7 @@
-"""Code error of the converter after an endpoint fit, and recovery after over-range inputs.
+"""Code error of the converter after an endpoint fit over 16 DC inputs.
 
-The bench applies 16 DC inputs, then +0.45 V, 0 V, -0.45 V and 0 V. Each TRACK pulse samples one input
-at its falling edge, and the nth VALID after enable carries the code of the nth TRACK pulse.
+Each TRACK pulse samples one input at its falling edge, and the nth VALID after enable carries the code of
+the nth TRACK pulse.
 """
 
 import argparse
@@ -15,6 +15,10 @@ CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 RAMP_POINTS = 16
 LSB_PER_VOLT = 1024 / 0.8
 
+# The sampling switches kick the input nodes behind their source resistance for a few ns around the edge,
+# so each input is the mean over a window that ends well before the TRACK edge.
+SETTLED_WINDOW = (30e-9, 10e-9)
+
 
 def conversions(table, vdd):
     """(sampled differential input in volts, code) for each TRACK pulse that has its VALID."""
@@ -27,9 +31,21 @@ def conversions(table, vdd):
     middle = (valid_rise[:count] + valid_fall[:count]) / 2
     if count and np.any(middle <= samples[:count]):
         raise RecordError("a VALID came before the TRACK pulse that it belongs to")
-    inputs = value_at(time, column(table, "vinp") - column(table, "vinn"), samples[:count])
+    inputs = settled_before(time, column(table, "vinp") - column(table, "vinn"), samples[:count])
     codes = bits_at(table, CODE_BITS, middle, vdd / 2)
     return inputs, codes
+
+
+def settled_before(time, signal, edges):
+    """Mean of signal over SETTLED_WINDOW before each edge."""
+    early, late = SETTLED_WINDOW
+    values = []
+    for edge in edges:
+        if edge - early < time[0]:
+            raise RecordError(f"the record starts less than {early * 1e9:.0f} ns before a sampling edge")
+        grid = np.linspace(edge - early, edge - late, 41)
+        values.append(float(np.mean(value_at(time, signal, grid))))
+    return np.array(values)
 
 
 def endpoint_errors(inputs, codes):
@@ -44,14 +60,11 @@ def endpoint_errors(inputs, codes):
 
 
 def figures(inputs, codes):
-    if len(codes) < RAMP_POINTS + 4:
-        raise RecordError(f"{len(codes)} codes, expected {RAMP_POINTS + 4}")
+    if len(codes) < RAMP_POINTS:
+        raise RecordError(f"{len(codes)} codes, expected {RAMP_POINTS}")
     errors, slope = endpoint_errors(inputs[:RAMP_POINTS], codes[:RAMP_POINTS])
-    line = codes[0] + slope * (inputs - inputs[0])
-    recovery = [codes[index] - line[index] for index in (RAMP_POINTS + 1, RAMP_POINTS + 3)]
     return {
         "code_error_lsb": float(np.max(np.abs(errors))),
-        "overload_error_lsb": float(np.max(np.abs(recovery))),
         "gain_error_pct": float(100 * (slope / LSB_PER_VOLT - 1)),
         "codes_read": len(codes),
     }

@@ -15,9 +15,13 @@ def write_record(path, columns):
     return path
 
 
-def logic_record(tmp_path, inputs, codes, track_first=1.0e-6, period=1.0e-6, valid_delay=0.15e-6):
-    """A record of ideal logic levels: TRACK pulses, VALID pulses with CODE, and a stepped input."""
-    time = np.arange(0, track_first + period * (len(codes) + 1), 5e-9)
+def logic_record(tmp_path, inputs, codes, track_first=1.0e-6, period=1.0e-6, valid_delay=0.15e-6, kick=0.0):
+    """A record of ideal logic levels: TRACK pulses, VALID pulses with CODE, and a stepped input.
+
+    kick adds that many volts to the differential input from 1 ns before each TRACK edge to 2 ns after it,
+    as the sampling switches do behind the source resistance.
+    """
+    time = np.arange(0, track_first + period * (len(codes) + 1), 1e-9)
     track = np.zeros_like(time)
     valid = np.zeros_like(time)
     vin = np.zeros_like(time)
@@ -26,6 +30,7 @@ def logic_record(tmp_path, inputs, codes, track_first=1.0e-6, period=1.0e-6, val
         sample = track_first + n * period
         track[(time > sample - 100e-9) & (time <= sample)] = VDD
         vin[(time > sample - 0.6 * period) & (time <= sample + 0.4 * period)] = volts
+        vin[(time > sample - 1e-9) & (time <= sample + 2e-9)] += kick
         start = sample + period + valid_delay
         window = (time > start) & (time <= start + 100e-9)
         valid[window] = VDD
@@ -40,7 +45,7 @@ def ideal_code(volts):
     return int(np.floor(512 + volts * 1024 / 0.8 + 0.25))
 
 
-RAMP = [-0.37 + k * 0.04933 for k in range(16)] + [0.45, 0.0, -0.45, 0.0]
+RAMP = [-0.37 + k * 0.04933 for k in range(16)]
 
 
 def test_ideal_converter_reads_within_one_lsb(tmp_path):
@@ -50,8 +55,18 @@ def test_ideal_converter_reads_within_one_lsb(tmp_path):
     assert np.allclose(inputs, RAMP, atol=1e-6)
     result = converter.figures(inputs, read)
     assert result["code_error_lsb"] <= 1.0
-    assert result["overload_error_lsb"] <= 1.0
     assert abs(result["gain_error_pct"]) < 0.5
+
+
+def test_inputs_are_read_settled_before_the_sampling_kick(tmp_path):
+    codes = [ideal_code(v) for v in RAMP]
+    table = records.read_table(logic_record(tmp_path, RAMP, codes, kick=0.02))
+    edges = records.crossings(table["time"], table["track"], VDD / 2, rising=False)
+    at_edge = records.value_at(table["time"], table["vinp"] - table["vinn"], edges)
+    assert np.all(np.abs(at_edge - np.array(RAMP)) > 0.005)
+    inputs, read = converter.conversions(table, VDD)
+    assert np.allclose(inputs, RAMP, atol=1e-6)
+    assert converter.figures(inputs, read)["code_error_lsb"] <= 1.0
 
 
 def test_one_bad_code_is_seen_with_its_size(tmp_path):
@@ -66,15 +81,6 @@ def test_half_gain_is_not_a_code_error_but_a_gain_error():
     result = converter.figures(np.array(RAMP), np.array(codes))
     assert result["code_error_lsb"] <= 1.0
     assert result["gain_error_pct"] == pytest.approx(-50, abs=1)
-
-
-def test_recovery_error_has_its_sign_and_size():
-    codes = [ideal_code(v) for v in RAMP]
-    codes[17] += 9
-    assert converter.figures(np.array(RAMP), np.array(codes))["overload_error_lsb"] == pytest.approx(9, abs=1)
-    codes[17] -= 9
-    codes[19] -= 4
-    assert converter.figures(np.array(RAMP), np.array(codes))["overload_error_lsb"] == pytest.approx(4, abs=1)
 
 
 def test_valid_before_its_track_pulse_fails(tmp_path):

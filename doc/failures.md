@@ -118,9 +118,9 @@ Fix (attempt 2): RST now shorts both summing nodes to VCMI in every gap between 
 
 Symptom: in a whole run, `benches/power.sp` at tt_27C_1v20 and `benches/converter.sp` at ss_0C_1v08 stopped with "Timestep too small" about 5 ns after EN rose (the first at the node vrefp), while the same decks ran at other corners.
 
-Cause: the enable edge starts the bias, the ladder, the switched supply and the OTA at once, and with ngspice's default tolerance the solver lost its way in that transient.
+Cause, as far as it was found (attempt 1, runs in a scratch copy of the ss_0C_1v08 converter deck): the whole-circuit decks carry XSPICE devices (the co-simulated logic and its bridges), and ngspice then lowers trtol from 7 to 1 for the whole circuit. At reltol = 1e-3 with trtol restored to 7 the deck stops at 275.9 ns every time, whatever the integration method, solver (KLU or sparse), gmin, rshunt, step cap or bridge edges, and with the logic as kit gates it stops there too, naming vrefp. Moving the enable of the bias, the ladder or the core to 500 ns does not move the stop. Moving the enable of the header and phasegen does: with both enabled at 500 ns the edge at 270 ns passes, and with the header, phasegen and no analog block enabled at 270 ns the stop is at 275.0 ns. So the stop comes while the switched supply VDDL ramps through about 0.5 V with phasegen on it. A deck of the header and phasegen alone stops there too. At looser tolerances the same kind of stop also comes 4.6 ns after some CLK edges, when the decision slot ends and the feedback switches close (tt_27C_1v20 at reltol = 3e-4). No single device was shown to be the cause.
 
-Fix: the whole-circuit decks run with reltol = 1e-4, which passed the edge at ss_0C_1v08 and ff_85C_1v32 in a 0.8 us trial and was faster there than a looser tolerance with a tight charge tolerance. The operating point with EN low had also failed at ss_0C_1v08, because the switched supply and the powered-down bias are defined only by leakage, so these decks now start from rest with uic and charged reference pins.
+Fix: reltol = 1e-4 stays on the whole-circuit decks, where every stop was passed, and the decks with XSPICE devices set `xtrtol = 7` so that ngspice keeps its default trtol. With the step cap raised from 1 ns to 2 ns, 3 us of the converter deck at tt_27C_1v20 took 12,914 accepted time points and 310 s against 25,736 and 527 s before (`rusage all` of scratch copies of the deck, with up to eight other runs on the machine). The 16-input converter deck now also stops at 18.6 us, since the over-range inputs have a bench of their own.
 
 ## Time step too small in the power run (power)
 
