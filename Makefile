@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := switches mdac ota comparator ladder bias phasegen header
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test pytest signoff clean
+.PHONY: all netlists layout test pytest signoff clean
 
 JOBS ?= 4
 
@@ -18,6 +18,17 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(@D) --tcl 'set undo_type memory' $<
+	@test -s $@
+
+# MDAC core layout, drawn by Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/mdac_core.gds
+
+build/layout/mdac_core.gds: layout/mdac_core.tcl $(NETLISTS)
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
+	@grep '^Magic DRC' build/layout/magic.log
 	@test -s $@
 
 # The project's test command: unit tests, then the whole sign-off
