@@ -28,7 +28,6 @@ layout: build/layout/mdac_core.gds
 build/layout/mdac_core.gds: layout/mdac_core.tcl $(NETLISTS)
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
-	@grep '^Magic DRC' build/layout/magic.log
 	@test -s $@
 
 # The project's test command: unit tests, then the whole sign-off

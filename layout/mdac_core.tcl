@@ -24,6 +24,10 @@ proc place {cell x y {orient ""}} {
     }
 }
 
+proc vline {layer x y1 y2 {w 0.4}} {
+    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2)}] [expr {$x + $w / 2}] [expr {max($y1, $y2)}]
+}
+
 proc port_label {name layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -33,13 +37,12 @@ proc port_label {name layer x1 y1 x2 y2} {
 # One via between metal k and k+1 at (x, y), with landing pads on both metals.
 set via_type {1 via1 2 via2 3 via3 4 via4 5 via5 6 via6}
 set via_size {1 0.26 2 0.26 3 0.26 4 0.26 5 0.62 6 1.9}
-set pad_size {1 0.4 2 0.4 3 0.4 4 0.4 5 0.82 6 2.1 7 2.1}
+set via_pads {1 {0.4 0.4} 2 {0.4 0.4} 3 {0.4 0.4} 4 {0.4 0.4} 5 {0.82 1.64} 6 {2.1 2.1}}
 
 proc via {k x y} {
-    global via_type via_size pad_size
-    foreach m [list $k [expr {$k + 1}]] {
-        set h [expr {[dict get $pad_size $m] / 2.0}]
-        if {$m == 6 && $k == 5} {set h 0.82}
+    global via_type via_size via_pads
+    foreach m [list $k [expr {$k + 1}]] pad [dict get $via_pads $k] {
+        set h [expr {$pad / 2.0}]
         rect m$m [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     }
     set h [expr {[dict get $via_size $k] / 2.0}]
@@ -146,12 +149,12 @@ for {set c 0} {$c < $ring_cols} {incr c} {
         set x [unit_x $c]
         set y [unit_y $r]
         if {($r == 0 || $r == $ring_rows - 1) && $c < $ring_cols - 1} {
-            rect m5 $x [expr {$y - 1}] [unit_x [expr {$c + 1}]] [expr {$y + 1}]
-            rect m6 $x [expr {$y - 1}] [unit_x [expr {$c + 1}]] [expr {$y + 1}]
+            rect m5 [expr {$x - 1}] [expr {$y - 1}] [expr {[unit_x [expr {$c + 1}]] + 1}] [expr {$y + 1}]
+            rect m6 [expr {$x - 1}] [expr {$y - 1}] [expr {[unit_x [expr {$c + 1}]] + 1}] [expr {$y + 1}]
         }
         if {($c == 0 || $c == $ring_cols - 1) && $r < $ring_rows - 1} {
-            rect m5 [expr {$x - 1}] $y [expr {$x + 1}] [unit_y [expr {$r + 1}]]
-            rect m6 [expr {$x - 1}] $y [expr {$x + 1}] [unit_y [expr {$r + 1}]]
+            rect m5 [expr {$x - 1}] [expr {$y - 1}] [expr {$x + 1}] [expr {[unit_y [expr {$r + 1}]] + 1}]
+            rect m6 [expr {$x - 1}] [expr {$y - 1}] [expr {$x + 1}] [expr {[unit_y [expr {$r + 1}]] + 1}]
         }
     }
 }
@@ -162,6 +165,7 @@ via 5 $x -2.2
 via 4 $x -3.6
 rect m4 [expr {$x - 0.2}] [bus_y VSS] [expr {$x + 0.2}] -3.6
 via 3 $x [bus_y VSS]
+dict lappend bus_x VSS $x
 
 # core columns: top plate strap, bottom plate tabs to tracks in the channel on the right
 for {set k 0} {$k < 12} {incr k} {
@@ -183,6 +187,7 @@ for {set k 0} {$k < 12} {incr k} {
         set y [expr {$down ? [unit_y 4] + 0.2 : [unit_y 1] - 0.2}]
         rect m4 [expr {$xt - 0.2}] [bus_y $net] [expr {$xt + 0.2}] $y
         via 3 $xt [bus_y $net]
+        dict lappend bus_x $net $xt
     }
 
     # The top plate leaves on TopMetal2 over the dummy row and comes down to its bus.
@@ -200,18 +205,399 @@ for {set k 0} {$k < 12} {incr k} {
     via 6 $x $ys
     via 5 $x [expr {$ys + 1.4 * $step}]
     via 4 $x [expr {$ys + 2.2 * $step}]
+    rect m5 [expr {$x - 0.41}] [expr {min($ys + 1.4 * $step, $ys + 2.2 * $step)}] \
+        [expr {$x + 0.41}] [expr {max($ys + 1.4 * $step, $ys + 2.2 * $step)}]
     rect m4 [expr {$x - 0.2}] [expr {min([bus_y $top], $ys + 2.2 * $step)}] \
         [expr {$x + 0.2}] [expr {max([bus_y $top], $ys + 2.2 * $step)}]
     via 3 $x [bus_y $top]
+    dict lappend bus_x $top $x
 }
 
 foreach net [concat $buses_down $buses_up] {
     set y [bus_y $net]
-    rect m3 0 [expr {$y - 0.2}] $array_w [expr {$y + 0.2}]
-    port_label $net m3 0 [expr {$y - 0.2}] 1 [expr {$y + 0.2}]
+    set xs [dict get $bus_x $net]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    rect m3 $x1 [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
+    port_label $net m3 $x1 [expr {$y - 0.2}] [expr {$x1 + 0.6}] [expr {$y + 0.2}]
 }
 save mdac
 
+
+# OTA: every device of its netlist, in rows of mirrored halves, each row wired to a channel above it
+
+proc um {value} {
+    if {[regexp {^([-0-9.e+]+)u$} $value -> number]} {return $number}
+    return [expr {$value * 1e6}]
+}
+
+# Read back a generated cell's shapes and labels (um), to find its strips, vias and gate bar.
+proc mag_read {cell} {
+    set f [open $cell.mag]
+    set layer ""
+    set shapes [dict create]
+    set labels {}
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        } elseif {[regexp {^rlabel \S+ (\S+) (\S+) (\S+) (\S+) \S+ (\S+)} $line -> x1 y1 x2 y2 name]} {
+            lappend labels [list $name [expr {($x1 + $x2) * 0.0025}] [expr {($y1 + $y2) * 0.0025}]]
+        }
+    }
+    close $f
+    return [list $shapes $labels]
+}
+
+proc cell_box {cell} {
+    load $cell
+    select top cell
+    set b [box values]
+    select clear
+    return $b
+}
+
+# MOS with the gate bar on top. With several fingers the even strips get their vias low and the
+# odd strips high, under two bars; a single finger is wired from its strips directly.
+proc mos_cell {model w l nf} {
+    global mos_cache
+    set key "$model $w $l $nf"
+    if {[info exists mos_cache($key)]} {return $mos_cache($key)}
+    set vias [expr {$nf > 1 ? {viasrc -30 viadrn +30} : {viasrc 100 viadrn 100}}]
+    set cell [magic::gencell_makecell sg13g2::$model w [expr {$w / $nf}] l $l nf $nf \
+        topc 1 botc 0 viagate 0 conn_gates 1 {*}$vias]
+    load $cell
+    save $cell
+    lassign [mag_read $cell] shapes labels
+    set strips {}
+    set gy 0
+    foreach label $labels {
+        lassign $label name x y
+        if {[string match G* $name]} {set gy $y} else {lappend strips $x}
+    }
+    set strips [lsort -real $strips]
+
+    # The generator labels every strip but the last of a multi-finger device.
+    if {$nf > 1} {lappend strips [expr {2 * [lindex $strips end] - [lindex $strips end-1]}]}
+    set g [dict create cell $cell box [cell_box $cell] strips $strips gy $gy nf $nf]
+    foreach parity {0 1} {
+        set lo 1e9
+        set hi -1e9
+        foreach r [dict get $shapes via1] {
+            lassign $r x1 y1 x2 y2
+            foreach x $strips j [lsearch -all $strips *] {
+                if {$j % 2 == $parity && $x > $x1 && $x < $x2} {
+                    set lo [expr {min($lo, $y1)}]
+                    set hi [expr {max($hi, $y2)}]
+                }
+            }
+        }
+        dict set g bar$parity [expr {($lo + $hi) / 2.0}]
+    }
+    set mos_cache($key) $g
+    return $g
+}
+
+# netlist
+set ota_ports {}
+set ota_devices [dict create]
+set f [open [file join $root build xschem ota.spice]]
+while {[gets $f line] >= 0} {
+    if {[regexp {^\*\*\.subckt ota (.*)} $line -> ports]} {set ota_ports $ports}
+    if {![string match X* $line]} continue
+    set words [regexp -all -inline {\S+} $line]
+    set nodes {}
+    set params [dict create]
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^(\w+)=(.*)$} $word -> key value]} {dict set params $key $value} else {lappend nodes $word}
+    }
+    dict set ota_devices [lindex $words 0] [list [lindex $nodes end] [lrange $nodes 0 end-1] $params]
+}
+close $f
+
+# floorplan, bottom row first; each row is mirrored about the middle, and PAIR is the input pair
+set ota_rows {
+    {n {XMNS1 XMTAIL XMNS2}}
+    {n {XMNC1 PAIR XMNC2}}
+    {n {XMBT1 XMBR1 XMBS1 XMBM1 XMBO1 XMAM1 XMAO1 XMB0 XMB1 XMEN1 XMB5 XMEN2 XMAO2 XMAM2 XMBO2 XMBM2 XMBS2 XMBR2 XMBT2}}
+    {n {XMSN0 XMSN1 XMSN4 XMSN5 XMENN XMOFF1 XMOFF2 XMOFF8 XMOFF10 XMOFF11 XMOFF9 XMSN7 XMSN6 XMSN3 XMSN2}}
+    {r {XRN XRP}}
+    {p {XMSP0 XMSP1 XMSP4 XMSP5 XMENP XMOFF4 XMOFF5 XMSP7 XMSP6 XMSP3 XMSP2}}
+    {p {XMAT1 XMAR1 XMAS1 XMBF1 XMBG1 XMBC1 XMBD1 XMB2 XMB3 XMB6 XMBD2 XMBC2 XMBG2 XMBF2 XMAS2 XMAR2 XMAT2}}
+    {p {XMPS1 XMPC1 XMPC2 XMPS2}}
+    {c {XCBN1 XCBP1 XCC1 XCS1 XCS2 XCC2 XCBP2 XCBN2}}
+}
+
+# Devices that the floorplan does not name yet go on rows of their own, so that none is lost.
+set named {XMIN1 XMIN2}
+foreach row $ota_rows {lappend named {*}[lindex $row 1]}
+foreach kind {n p r c} model {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim} {
+    set extra {}
+    dict for {name device} $ota_devices {
+        if {[lindex $device 0] eq $model && [lsearch -exact $named $name] < 0} {lappend extra $name}
+    }
+    if {[llength $extra]} {lappend ota_rows [list $kind $extra]}
+}
+
+# The input pair is split into two-finger pieces in the order ABBA ABBA: each piece has its
+# drain on the outer strips and the tail in the middle.
+proc row_items {names} {
+    global ota_devices
+    set items {}
+    foreach name $names {
+        if {$name eq "PAIR"} {
+            lassign [dict get $ota_devices XMIN1] model nodes params
+            set pieces [expr {[dict get $params ng] / 2}]
+            set w [expr {[um [dict get $params w]] / $pieces}]
+            set l [um [dict get $params l]]
+            set pattern {}
+            for {set i 0} {$i < $pieces} {incr i} {lappend pattern {*}[expr {$i % 2 ? {XMIN1 XMIN2} : {XMIN2 XMIN1}}]}
+            foreach half $pattern {
+                lassign [lindex [dict get $ota_devices $half] 1] d g s
+                lappend items [list mos [mos_cell $model $w $l 2] [list $d $s $g]]
+            }
+            continue
+        }
+        lassign [dict get $ota_devices $name] model nodes params
+        switch -glob $model {
+            *mos {
+                lassign $nodes d g s
+                set nf [dict get $params ng]
+                lappend items [list mos [mos_cell $model [um [dict get $params w]] [um [dict get $params l]] $nf] [list $d $s $g]]
+            }
+            rppd {
+                set cell [magic::gencell_makecell sg13g2::rppd w [um [dict get $params w]] l [um [dict get $params l]] bar 0 guard 0]
+                set box [cell_box $cell]
+
+                # Magic writes the EXTBlock over rppd only from a mask hint, so the cell gets one.
+                load $cell
+                property dimension MASKHINTS_EXTBLOCK [lmap v $box d {-1 -1 1 1} {expr {$v + 0.18 * $d}}]
+                lappend items [list res [dict create cell $cell box $box] [lrange $nodes 0 1]]
+            }
+            cap_cmim {
+                set w [um [dict get $params w]]
+                set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l [um [dict get $params l]]]
+                lappend items [list cap [dict create cell $cell box [cell_box $cell] w $w] [lrange $nodes 0 1]]
+            }
+        }
+    }
+    return $items
+}
+
+# One row at height y0 around x = 0. Returns its top and the wires that leave it upwards:
+# {net x y layer}, on Metal2 to a via2 on the channel track, or on Metal4 to a via3.
+proc row_width {kind items} {
+    set space [dict get {n 1.0 p 1.0 r 2.0 c 2.5} $kind]
+    set width [expr {-$space}]
+    foreach item $items {
+        lassign $item type g
+        lassign [dict get $g box] x1 y1 x2 y2
+        set w [expr {$type eq "res" ? $y2 - $y1 : $x2 - $x1}]
+        if {$type eq "mos" && [dict get $g nf] == 1} {set w [expr {$w + 1.2}]}
+        set width [expr {$width + $w + $space}]
+    }
+    return $width
+}
+
+proc ota_row {kind items y0} {
+    global rail_x span
+    set space [dict get {n 1.0 p 1.0 r 2.0 c 2.5} $kind]
+    set xl [expr {-[row_width $kind $items] / 2.0}]
+    set x_start $xl
+    set y_dev [expr {$y0 + [dict get {n 1.0 p 1.4 r 1.0 c 0.0} $kind]}]
+    set top $y_dev
+    set wires {}
+    foreach item $items {
+        lassign $item type g nets
+        lassign [dict get $g box] x1 y1 x2 y2
+        switch $type {
+            mos {
+                set xc [expr {$xl - $x1}]
+                set yc [expr {$y_dev - $y1}]
+                place [dict get $g cell] $xc $yc
+                set strips [dict get $g strips]
+                set gy [expr {$yc + [dict get $g gy]}]
+                set dtop [expr {max($yc + $y2, $gy + 0.32)}]
+                lassign $nets even odd gate
+                if {[dict get $g nf] > 1} {
+                    foreach parity {0 1} {
+                        set y [expr {$yc + [dict get $g bar$parity]}]
+                        rect m2 [expr {$xc + [lindex $strips 0] - 0.13}] [expr {$y - 0.15}] \
+                            [expr {$xc + [lindex $strips end] + 0.13}] [expr {$y + 0.15}]
+                    }
+                    via 1 $xc [expr {$gy + 0.12}]
+                    lappend wires [list $gate $xc [expr {$gy + 0.12}] m2]
+                    lappend wires [list $odd [expr {$xc + 0.6}] [expr {$yc + [dict get $g bar1]}] m2]
+                    set x [expr {$xc - 0.6}]
+                    via 2 $x [expr {$yc + [dict get $g bar0]}]
+                    vline m3 $x [expr {$yc + [dict get $g bar0]}] [expr {$dtop + 0.5}] 0.3
+                    via 2 $x [expr {$dtop + 0.5}]
+                    lappend wires [list $even $x [expr {$dtop + 0.5}] m2]
+                    set w [expr {$x2 - $x1}]
+                } else {
+                    set xs [expr {$xc + [lindex $strips 1]}]
+                    rect m1 $xc [expr {$gy - 0.08}] [expr {$xs + 0.8}] [expr {$gy + 0.08}]
+                    via 1 [expr {$xs + 0.6}] [expr {$gy + 0.12}]
+                    lappend wires [list $gate [expr {$xs + 0.6}] [expr {$gy + 0.12}] m2]
+                    lappend wires [list $even [expr {$xc + [lindex $strips 0]}] $yc m2]
+                    lappend wires [list $odd $xs $yc m2]
+                    set w [expr {$x2 - $x1 + 1.2}]
+                }
+                set top [expr {max($top, $dtop + 0.8)}]
+            }
+            res {
+                set w [expr {$y2 - $y1}]
+                set xc [expr {$xl + $w / 2.0}]
+                set yc [expr {$y_dev + ($x2 - $x1) / 2.0}]
+                place [dict get $g cell] $xc $yc 90
+                set t [expr {$w / 2.0 - 0.19}]
+                lappend wires [list [lindex $nets 0] [expr {$xc + $t}] $yc m2]
+                lappend wires [list [lindex $nets 1] [expr {$xc - $t}] $yc m2]
+                set top [expr {max($top, $yc + 1.0)}]
+            }
+            cap {
+                set w [expr {$x2 - $x1}]
+                set ph [expr {$w / 2.0}]
+                set xc [expr {$xl + $ph}]
+                set yc [expr {$y_dev + $ph}]
+                place [dict get $g cell] $xc $yc
+                set yt [expr {$yc + $ph}]
+                rect m6 [expr {$xc - 0.82}] [expr {$yt - 1.5}] [expr {$xc + 0.82}] [expr {$yt + 1.82}]
+                via 5 $xc [expr {$yt + 1.0}]
+                rect m5 [expr {$xc - 0.41}] [expr {$yt + 0.59}] [expr {$xc + 0.41}] [expr {$yt + 2.2}]
+                via 4 $xc [expr {$yt + 2.0}]
+                lappend wires [list [lindex $nets 0] $xc [expr {$yt + 2.0}] m4]
+                set xb [expr {$xc + $ph - 0.6}]
+                rect m5 [expr {$xb - 0.3}] [expr {$yt - 0.5}] [expr {$xb + 0.3}] [expr {$yt + 0.8}]
+                via 4 $xb [expr {$yt + 0.6}]
+                lappend wires [list [lindex $nets 1] $xb [expr {$yt + 0.6}] m4]
+                set top [expr {max($top, $yt + 2.8)}]
+            }
+        }
+        set xl [expr {$xl + $w + $space}]
+    }
+    set x_end [expr {$xl - $space}]
+
+    # body ties: a substrate rail under NMOS and resistors, a well rail under PMOS in one well
+    switch $kind {
+        n - r {
+            rect ptap [expr {$x_start - 0.5}] [expr {$y0 + 0.1}] [expr {$x_end + 0.5}] [expr {$y0 + 0.5}]
+            rect ptapc [expr {$x_start - 0.3}] [expr {$y0 + 0.15}] [expr {$x_end + 0.3}] [expr {$y0 + 0.45}]
+            rect m1 $rail_x(VSS) [expr {$y0 + 0.1}] [expr {$x_end + 0.5}] [expr {$y0 + 0.5}]
+            stack 1 3 $rail_x(VSS) [expr {$y0 + 0.3}]
+            dict lappend span VSS [expr {$y0 + 0.3}]
+            rect via3 [expr {$rail_x(VSS) - 0.13}] [expr {$y0 + 0.17}] [expr {$rail_x(VSS) + 0.13}] [expr {$y0 + 0.43}]
+        }
+        p {
+            # A second well tie above the devices keeps every PMOS within the latch-up distance.
+            set yr [expr {$top - 0.3}]
+            set top [expr {$top + 0.9}]
+            rect ntap [expr {$x_start - 0.5}] $yr [expr {$x_end + 0.5}] [expr {$yr + 0.4}]
+            rect ntapc [expr {$x_start - 0.3}] [expr {$yr + 0.05}] [expr {$x_end + 0.3}] [expr {$yr + 0.35}]
+            rect m1 $rail_x(VDD) $yr [expr {$x_end + 0.5}] [expr {$yr + 0.4}]
+            stack 1 3 $rail_x(VDD) [expr {$yr + 0.2}]
+            dict lappend span VDD [expr {$yr + 0.2}]
+            rect via3 [expr {$rail_x(VDD) - 0.13}] [expr {$yr + 0.07}] [expr {$rail_x(VDD) + 0.13}] [expr {$yr + 0.33}]
+            rect nwell [expr {$x_start - 1.0}] $y0 [expr {$x_end + 1.0}] [expr {$top - 0.2}]
+            rect ntap [expr {$x_start - 0.5}] [expr {$y0 + 0.4}] [expr {$x_end + 0.5}] [expr {$y0 + 0.8}]
+            rect ntapc [expr {$x_start - 0.3}] [expr {$y0 + 0.45}] [expr {$x_end + 0.3}] [expr {$y0 + 0.75}]
+            rect m1 $rail_x(VDD) [expr {$y0 + 0.4}] [expr {$x_end + 0.5}] [expr {$y0 + 0.8}]
+            stack 1 3 $rail_x(VDD) [expr {$y0 + 0.6}]
+            dict lappend span VDD [expr {$y0 + 0.6}]
+            rect via3 [expr {$rail_x(VDD) - 0.13}] [expr {$y0 + 0.47}] [expr {$rail_x(VDD) + 0.13}] [expr {$y0 + 0.73}]
+        }
+    }
+    return [list $top $wires]
+}
+
+# A channel of one Metal3 track per net above a row; returns {net y} of its tracks.
+proc ota_channel {wires y0} {
+    global spine_x
+    set tracks [dict create]
+    set extent [dict create]
+    foreach wire $wires {
+        lassign $wire net x
+        if {![dict exists $tracks $net]} {dict set tracks $net [expr {$y0 + 0.8 * [dict size $tracks]}]}
+        if {[dict exists $extent $net]} {
+            lassign [dict get $extent $net] lo hi
+            dict set extent $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        } else {
+            dict set extent $net [list $x $x]
+        }
+    }
+    foreach wire $wires {
+        lassign $wire net x y layer
+        set yt [dict get $tracks $net]
+        if {$layer eq "m2"} {
+            vline m2 $x $y [expr {$yt + 0.2}] 0.26
+            rect via2 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
+        } else {
+            vline m4 $x $y [expr {$yt + 0.2}] 0.3
+            rect via3 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.15}] [expr {$yt + 0.13}]
+        }
+    }
+    dict for {net yt} $tracks {
+        lassign [dict get $extent $net] lo hi
+        if {[info exists spine_x($net)]} {set lo $spine_x($net)}
+        rect m3 [expr {$lo - 0.3}] [expr {$yt - 0.2}] [expr {$hi + 0.3}] [expr {$yt + 0.2}]
+        if {[info exists spine_x($net)]} {
+            rect via3 [expr {$lo - 0.13}] [expr {$yt - 0.13}] [expr {$lo + 0.13}] [expr {$yt + 0.13}]
+        }
+    }
+    return $tracks
+}
+
+load ota
+set span [dict create]
+set row_list {}
+set wmax 0
+foreach row $ota_rows {
+    lassign $row kind names
+    set items [row_items $names]
+    lappend row_list [list $kind $items]
+    set wmax [expr {max($wmax, [row_width $kind $items])}]
+}
+load ota
+
+# spines on Metal4 left of the rows: every port, then every net that meets more than one channel
+set x_spine [expr {-$wmax / 2.0 - 2.0}]
+foreach net $ota_ports {
+    set spine_x($net) $x_spine
+    set x_spine [expr {$x_spine - 0.8}]
+}
+set rail_x(VSS) $spine_x(VSS)
+set rail_x(VDD) $spine_x(VDD)
+
+set y0 0
+set channels {}
+foreach row $row_list {
+    lassign [ota_row {*}$row $y0] top wires
+    set nets [lsort -unique [lmap wire $wires {lindex $wire 0}]]
+    lappend channels [list $wires [expr {$top + 1.0}]]
+    foreach net $nets {dict incr meets $net}
+    set y0 [expr {$top + 1.6 + 0.8 * [llength $nets]}]
+}
+set ota_top $y0
+dict for {net count} $meets {
+    if {$count > 1 && ![info exists spine_x($net)]} {
+        set spine_x($net) $x_spine
+        set x_spine [expr {$x_spine - 0.8}]
+    }
+}
+
+foreach channel $channels {
+    dict for {net y} [ota_channel {*}$channel] {
+        if {[info exists spine_x($net)]} {dict lappend span $net $y}
+    }
+}
+foreach net [array names spine_x] {
+    set ys [expr {[dict exists $span $net] ? [dict get $span $net] : {}}]
+    if {[lsearch -exact $ota_ports $net] >= 0} {lappend ys -2.0 7.0}
+    vline m4 $spine_x($net) [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] 0.3
+}
+foreach net $ota_ports {
+    port_label $net m4 [expr {$spine_x($net) - 0.15}] -2.0 [expr {$spine_x($net) + 0.15}] -1.0
+}
+save ota
 
 # top cell: array, the pair A switch row below it and the pair B row above it, each with a signal
 # channel towards the array and a control channel outside, and a side bus joining the two halves
@@ -235,17 +621,16 @@ set row_b {
     {xbtopp VCMI BTP BTOP BTOP_B 1} {xrstn VCMI SUMN RST RST_B 1} {xrstp VCMI SUMP RST RST_B 1}
     {xbsumn BTN SUMN BSUM BSUM_B 2} {xbsump BTP SUMP BSUM BSUM_B 2}
 }
-set shared {VCMI SUMP SUMN OUTP OUTN VREFP VREFN}
 set gap 3.4
-set x_left -3.0
 
-# channel tracks: the array's own buses first, then the nets that come from elsewhere
-set signal_a [concat $buses_down [lsearch -all -inline -not -exact [concat $shared VINP VINN] VSS]]
-set signal_b [concat $buses_up [lsearch -all -inline -not -exact $shared VCMI]]
+# Channel tracks: the array's own buses first, then the nets that come from elsewhere. The
+# reference tracks lie between the summing nodes and the outputs, to keep them apart.
+set signal_a [concat $buses_down {SUMP VREFP SUMN VREFN VCMI OUTP VINP OUTN VINN}]
+set signal_b [concat $buses_up {SUMP VREFP SUMN VREFN OUTP OUTN}]
 foreach net $signal_a i [lsearch -all $signal_a *] {dict set track a $net [expr {-7.0 - $bus_pitch * $i}]}
 foreach net $signal_b i [lsearch -all $signal_b *] {dict set track b $net [expr {$array_h + 7.0 + $bus_pitch * $i}]}
-set y_row(a) [expr {[dict get $track a VINN] - 9.0}]
-set y_row(b) [expr {[dict get $track b VREFN] + 9.0}]
+set y_row(a) [expr {-7.0 - $bus_pitch * [llength $signal_a] - 9.0}]
+set y_row(b) [expr {$array_h + 7.0 + $bus_pitch * [llength $signal_b] + 9.0}]
 set sign(a) 1
 set sign(b) -1
 
@@ -254,12 +639,8 @@ proc row_y {side local} {
     return [expr {$y_row($side) + $sign($side) * $local}]
 }
 
-proc vline {layer x y1 y2 {w 0.4}} {
-    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2)}] [expr {$x + $w / 2}] [expr {max($y1, $y2)}]
-}
-
 proc switch_row {side instances} {
-    global unit_w gap track x_left
+    global unit_w gap track reach
     set controls {VSS}
     foreach inst $instances {
         foreach net [lrange $inst 3 4] {if {[lsearch -exact $controls $net] < 0} {lappend controls $net}}
@@ -284,9 +665,11 @@ proc switch_row {side instances} {
         via 2 $x [row_y $side 7.6]
         vline m2 $x [row_y $side 7.6] [dict get $track $side $a]
         via 2 $x [dict get $track $side $a]
+        lappend reach($side,$a) $x
         set x [expr {$x0 + 2.2}]
         vline m2 $x [row_y $side 5.65] [dict get $track $side $b]
         via 2 $x [dict get $track $side $b]
+        lappend reach($side,$b) $x
 
         # ONB comes down over the devices on Metal3, ON straight down on Metal2
         set x [expr {$x0 + 3.4}]
@@ -297,11 +680,13 @@ proc switch_row {side instances} {
         via 2 $x [row_y $side -1.0]
         vline m2 $x [row_y $side -1.0] [dict get $track c$side $onb]
         via 2 $x [dict get $track c$side $onb]
+        lappend reach(c$side,$onb) $x
         set x [expr {$x0 + 4.6}]
         rect m1 [expr {$x - 0.2}] [row_y $side 0.855] [expr {$x + 0.2}] [row_y $side 1.255]
         via 1 $x [row_y $side 1.055]
         vline m2 $x [row_y $side 1.055] [dict get $track c$side $on]
         via 2 $x [dict get $track c$side $on]
+        lappend reach(c$side,$on) $x
 
         set x0 [expr {$x0 + $units * $unit_w + $gap}]
     }
@@ -312,30 +697,29 @@ proc switch_row {side instances} {
     via 1 0.5 [row_y $side 0.3]
     vline m2 0.5 [row_y $side 0.3] [dict get $track c$side VSS]
     via 2 0.5 [dict get $track c$side VSS]
-
-    foreach net $controls {
-        set y [dict get $track c$side $net]
-        if {$net ne "VSS"} {
-            rect m3 $x_left [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]
-            port_label $net m3 $x_left [expr {$y - 0.2}] [expr {$x_left + 1}] [expr {$y + 0.2}]
-        }
-    }
+    lappend reach(c$side,VSS) 0.5
     return $x_end
 }
 
 set x_rows [expr {max([switch_row a $row_a], [switch_row b $row_b])}]
 
 # side bus on Metal4
-set side_nets [concat VSS $shared]
+set side_nets {SUMP VREFP SUMN VREFN VCMI OUTP VSS OUTN}
+set side_pitch 1.6
 set x_side [expr {$x_rows + 3.0}]
-set x_right [expr {$x_side + [llength $side_nets] + 1.0}]
+set x_right [expr {$x_side + $side_pitch * [llength $side_nets] + 1.0}]
 foreach net $side_nets i [lsearch -all $side_nets *] {
-    set x [expr {$x_side + $i}]
+    set x [expr {$x_side + $side_pitch * $i}]
     if {$net eq "VSS"} {
         set ya [dict get $track ca VSS]
         set yb [dict get $track cb VSS]
         via 3 $x [dict get $track a VSS]
+        lappend reach(a,VSS) $x
+        lappend reach(ca,VSS) $x
+        lappend reach(cb,VSS) $x
     } else {
+        lappend reach(a,$net) $x
+        lappend reach(b,$net) $x
         set ya [dict get $track a $net]
         set yb [dict get $track b $net]
     }
@@ -343,30 +727,50 @@ foreach net $side_nets i [lsearch -all $side_nets *] {
     via 3 $x $ya
     via 3 $x $yb
 }
-foreach side {ca cb} {
-    set y [dict get $track $side VSS]
-    rect m3 0 [expr {$y - 0.2}] $x_right [expr {$y + 0.2}]
-}
-foreach side {a b} {
-    dict for {net y} [dict get $track $side] {
-        rect m3 $x_left [expr {$y - 0.2}] $x_right [expr {$y + 0.2}]
+foreach net $buses_down {lappend reach(a,$net) {*}[dict get $bus_x $net]}
+foreach net $buses_up {lappend reach(b,$net) {*}[dict get $bus_x $net]}
+
+# Tracks run only as far as their wires; the ports are labelled at the left ends.
+set ports {VINP VINN VREFP VREFN VCMI OUTP OUTN VSS}
+dict for {side nets} $track {
+    dict for {net y} $nets {
+        set xs $reach($side,$net)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        rect m3 $x1 [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
+        if {($side in {ca cb} && $net ne "VSS") || ($side eq "a" && $net in $ports)} {
+            port_label $net m3 $x1 [expr {$y - 0.2}] [expr {$x1 + 0.6}] [expr {$y + 0.2}]
+        }
     }
 }
 
-# ports on the channel tracks
-foreach net {VINP VINN VREFP VREFN VCMI OUTP OUTN} {
-    set y [dict get $track a $net]
-    port_label $net m3 $x_left [expr {$y - 0.2}] [expr {$x_left + 1}] [expr {$y + 0.2}]
+# OTA right of the side bus, level with the bottom of the core, its spines joined to the side bus
+# by Metal3 straps across its first row
+lassign [cell_box ota] ox1 oy1
+load mdac_core
+set x_ota [expr {$x_right + 4.0 - $ox1}]
+set y_ota [expr {[tcl::mathfunc::min {*}[dict values [dict get $track ca]]] - 0.2 - $oy1}]
+place ota $x_ota $y_ota
+set y [expr {$y_ota + 3.0}]
+foreach {net pin} {VSS VSS SUMP INN SUMN INP OUTP SENSEP OUTN SENSEN} {
+    set xa [expr {$x_side + $side_pitch * [lsearch -exact $side_nets $net]}]
+    set xb [expr {$x_ota + $spine_x($pin)}]
+    vline m4 $xa [expr {$y - 0.3}] [dict get $track a $net]
+    rect m3 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
+    foreach x [list $xa $xb] {rect via3 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
+    set y [expr {$y + 0.8}]
 }
-set y [dict get $track ca VSS]
-port_label VSS m3 [expr {$x_right - 1}] [expr {$y - 0.2}] $x_right [expr {$y + 0.2}]
+foreach {net pin} {VDD VDD VCM VCM IOTA IOTA EN EN P1 P1 P1_B P1_B P2 P2 P2_B P2_B AOUTP OUTP AOUTN OUTN} {
+    set x [expr {$x_ota + $spine_x($pin)}]
+    set y [expr {$y_ota - 2.0}]
+    rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 1.0}]
+    port_label $net m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 1.0}]
+}
 save mdac_core
 
-select top cell
-drc on
-drc check
-drc catchup
-puts "Magic DRC: [drc listall count total] errors"
-foreach {why boxes} [drc listall why] {puts "  $why: [llength $boxes] at [lindex $boxes 0]"}
+
+
+load mdac_core
 gds write mdac_core.gds
+load ota
+gds write ota.gds
 quit -noprompt

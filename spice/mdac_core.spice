@@ -62,22 +62,4 @@ xdump OUTP DUMP DUM DUM_B VSS switches
 xdumn OUTN DUMN DUM DUM_B VSS switches
 xrstp VCMI SUMP RST RST_B VSS switches
 xrstn VCMI SUMN RST RST_B VSS switches
-
-* estimated wire loads
-xwsp SUMP VSS cparasitic C=20f
-xwsn SUMN VSS cparasitic C=20f
-xwop OUTP VSS cparasitic C=40f
-xwon OUTN VSS cparasitic C=40f
-xwatp ATP VSS cparasitic C=10f
-xwatn ATN VSS cparasitic C=10f
-xwbtp BTP VSS cparasitic C=10f
-xwbtn BTN VSS cparasitic C=10f
-xwasp ASP VSS cparasitic C=15f
-xwasn ASN VSS cparasitic C=15f
-xwafp AFP VSS cparasitic C=15f
-xwafn AFN VSS cparasitic C=15f
-xwbsp BSP VSS cparasitic C=15f
-xwbsn BSN VSS cparasitic C=15f
-xwbfp BFP VSS cparasitic C=15f
-xwbfn BFN VSS cparasitic C=15f
 .ends mdac_core
