@@ -25,7 +25,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/mdac_core.gds
 
-build/layout/mdac_core.gds: layout/mdac_core.tcl $(NETLISTS)
+build/layout/mdac_core.gds: layout/mdac_core.tcl spice/mdac_core.spice $(NETLISTS)
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@

@@ -61,7 +61,6 @@ set pmos [magic::gencell_makecell sg13g2::sg13_lv_pmos w 2 l 0.13 nf 8 \
     topc 1 botc 0 viasrc -30 viadrn +30 viagate 0 conn_gates 1]
 
 set unit_w 6.4
-set unit_h 7.2
 set xp 2.8
 set yp 5.2
 set xn [expr {$xp - 1.02}]
@@ -105,7 +104,6 @@ port_label ONB m1 0 [lindex $bar_onb 0] $unit_w [lindex $bar_onb 1]
 port_label VSS m1 0 0.1 $unit_w 0.5
 save switches
 
-
 # capacitor array: 12 x 4 units of 125 fF in a ring of grounded dummies, with its buses
 # Each column holds one top plate net; the bottom plates run Cs, Cf, Cf, Cs up the column, so Cs and Cf
 # share a centroid, and each pair side has two columns mirrored about the middle. Pair A leaves at the
@@ -121,7 +119,6 @@ set columns {
     {VCMI DUMP DUMP} {VCMI DUMN DUMN} {ATP ASP AFP} {BTP BSP BFP} {ATN ASN AFN} {BTN BSN BFN}
     {BTN BSN BFN} {ATN ASN AFN} {BTP BSP BFP} {ATP ASP AFP} {VCMI DUMN DUMN} {VCMI DUMP DUMP}
 }
-set array_w [expr {$ring_cols * $pitch_x}]
 set array_h [expr {($ring_rows - 1) * $pitch_y + $plate}]
 set bus_pitch 0.8
 set buses_down {ATP ATN ASP AFP ASN AFN VSS}
@@ -168,7 +165,7 @@ via 3 $x [bus_y VSS]
 dict lappend bus_x VSS $x
 
 # core columns: top plate strap, bottom plate tabs to tracks in the channel on the right
-for {set k 0} {$k < 12} {incr k} {
+for {set k 0} {$k < [llength $columns]} {incr k} {
     lassign [lindex $columns $k] top cs cf
     set down [expr {[lsearch -exact $buses_down $top] >= 0}]
     set c [expr {$k + 1}]
@@ -222,7 +219,6 @@ foreach net [concat $buses_down $buses_up] {
 }
 save mdac
 
-
 # OTA: every device of its netlist, in rows of mirrored halves, each row wired to a channel above it
 
 proc um {value} {
@@ -230,7 +226,8 @@ proc um {value} {
     return [expr {$value * 1e6}]
 }
 
-# Read back a generated cell's shapes and labels (um), to find its strips, vias and gate bar.
+# Read back a generated cell's shapes and labels in um (an internal unit is 5 nm here), to find
+# its strips, vias and gate bar.
 proc mag_read {cell} {
     set f [open $cell.mag]
     set layer ""
@@ -350,13 +347,14 @@ proc row_items {names} {
             set w [expr {[um [dict get $params w]] / $pieces}]
             set l [um [dict get $params l]]
             set pattern {}
-            for {set i 0} {$i < $pieces} {incr i} {lappend pattern {*}[expr {$i % 2 ? {XMIN1 XMIN2} : {XMIN2 XMIN1}}]}
+            for {set i 0} {$i < $pieces} {incr i} {lappend pattern {*}[expr {$i % 2 ? {XMIN2 XMIN1} : {XMIN1 XMIN2}}]}
             foreach half $pattern {
                 lassign [lindex [dict get $ota_devices $half] 1] d g s
                 lappend items [list mos [mos_cell $model $w $l 2] [list $d $s $g]]
             }
             continue
         }
+        if {![dict exists $ota_devices $name]} continue
         lassign [dict get $ota_devices $name] model nodes params
         switch -glob $model {
             *mos {
@@ -376,15 +374,13 @@ proc row_items {names} {
             cap_cmim {
                 set w [um [dict get $params w]]
                 set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l [um [dict get $params l]]]
-                lappend items [list cap [dict create cell $cell box [cell_box $cell] w $w] [lrange $nodes 0 1]]
+                lappend items [list cap [dict create cell $cell box [cell_box $cell]] [lrange $nodes 0 1]]
             }
         }
     }
     return $items
 }
 
-# One row at height y0 around x = 0. Returns its top and the wires that leave it upwards:
-# {net x y layer}, on Metal2 to a via2 on the channel track, or on Metal4 to a via3.
 proc row_width {kind items} {
     set space [dict get {n 1.0 p 1.0 r 2.0 c 2.5} $kind]
     set width [expr {-$space}]
@@ -398,6 +394,8 @@ proc row_width {kind items} {
     return $width
 }
 
+# One row at height y0 around x = 0. Returns its top and the wires that leave it upwards:
+# {net x y layer}, on Metal2 to a via2 on the channel track, or on Metal4 to a via3.
 proc ota_row {kind items y0} {
     global rail_x span
     set space [dict get {n 1.0 p 1.0 r 2.0 c 2.5} $kind]
@@ -509,7 +507,8 @@ proc ota_row {kind items y0} {
     return [list $top $wires]
 }
 
-# A channel of one Metal3 track per net above a row; returns {net y} of its tracks.
+# A channel of one Metal3 track per net above a row; returns {net y} of its tracks. Wires land on
+# their tracks through bare vias with no pads, because single-finger strips sit only 0.51 um apart.
 proc ota_channel {wires y0} {
     global spine_x
     set tracks [dict create]
@@ -532,7 +531,7 @@ proc ota_channel {wires y0} {
             rect via2 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
         } else {
             vline m4 $x $y [expr {$yt + 0.2}] 0.3
-            rect via3 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.15}] [expr {$yt + 0.13}]
+            rect via3 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
         }
     }
     dict for {net yt} $tracks {
@@ -546,7 +545,6 @@ proc ota_channel {wires y0} {
     return $tracks
 }
 
-load ota
 set span [dict create]
 set row_list {}
 set wmax 0
@@ -605,22 +603,35 @@ save ota
 load mdac_core
 place mdac 0 0
 
-set row_a {
-    {xainsp VINP ASP AIN AIN_B 1} {xainfp VINP AFP AIN AIN_B 1} {xainsn VINN ASN AIN AIN_B 1}
-    {xainfn VINN AFN AIN AIN_B 1} {xadz ASP ASN ADZ ADZ_B 2} {xadnn VREFP ASN ADN ADN_B 2}
-    {xadnp VREFN ASP ADN ADN_B 2} {xadpn VREFN ASN ADP ADP_B 2} {xadpp VREFP ASP ADP ADP_B 2}
-    {xacson OUTN ASN ACSO ACSO_B 2} {xacsop OUTP ASP ACSO ACSO_B 2} {xacfon OUTN AFN ACFO ACFO_B 2}
-    {xacfop OUTP AFP ACFO ACFO_B 2} {xatopn VCMI ATN ATOP ATOP_B 1} {xatopp VCMI ATP ATOP ATOP_B 1}
-    {xasumn ATN SUMN ASUM ASUM_B 2} {xasump ATP SUMP ASUM ASUM_B 2}
+# Switch instances come from the core's netlist, placed in this order; pair A's row lies below the
+# array and pair B's above it, with any instance not named here at the end of row B.
+set switch_nets [dict create]
+set f [open [file join $root spice mdac_core.spice]]
+set inside 0
+while {[gets $f line] >= 0} {
+    set words [regexp -all -inline {\S+} $line]
+    if {[lindex $words 0] eq ".subckt"} {set inside [expr {[lindex $words 1] eq "mdac_core"}]}
+    if {$inside && [lindex $words end] in {switches sw2} && [llength $words] == 7} {
+        dict set switch_nets [lindex $words 0] [list {*}[lrange $words 1 4] [expr {[lindex $words end] eq "sw2" ? 2 : 1}]]
+    }
 }
-set row_b {
-    {xdump OUTP DUMP DUM DUM_B 1} {xdumn OUTN DUMN DUM DUM_B 1} {xbdz BSP BSN BDZ BDZ_B 2}
-    {xbdnn VREFP BSN BDN BDN_B 2} {xbdnp VREFN BSP BDN BDN_B 2} {xbdpn VREFN BSN BDP BDP_B 2}
-    {xbdpp VREFP BSP BDP BDP_B 2} {xbcson OUTN BSN BCSO BCSO_B 2} {xbcsop OUTP BSP BCSO BCSO_B 2}
-    {xbcfon OUTN BFN BCFO BCFO_B 2} {xbcfop OUTP BFP BCFO BCFO_B 2} {xbtopn VCMI BTN BTOP BTOP_B 1}
-    {xbtopp VCMI BTP BTOP BTOP_B 1} {xrstn VCMI SUMN RST RST_B 1} {xrstp VCMI SUMP RST RST_B 1}
-    {xbsumn BTN SUMN BSUM BSUM_B 2} {xbsump BTP SUMP BSUM BSUM_B 2}
+close $f
+set order(a) {xainsp xainfp xainsn xainfn xadz xadnn xadnp xadpn xadpp xacson xacsop xacfon xacfop
+    xatopn xatopp xasumn xasump}
+set order(b) {xdump xdumn xbdz xbdnn xbdnp xbdpn xbdpp xbcson xbcsop xbcfon xbcfop xbtopn xbtopp
+    xrstn xrstp xbsumn xbsump}
+foreach name [dict keys $switch_nets] {
+    if {$name ni [concat $order(a) $order(b)]} {lappend order(b) $name}
 }
+foreach side {a b} {
+    set row_$side {}
+    foreach name $order($side) {
+        if {[dict exists $switch_nets $name]} {lappend row_$side [list $name {*}[dict get $switch_nets $name]]}
+    }
+}
+
+# Instances stand 3.4 um apart: Magic writes nBuLay under every tied well, and the deck asks for
+# 3.2 um of p-well between the nBuLay of different nets.
 set gap 3.4
 
 # Channel tracks: the array's own buses first, then the nets that come from elsewhere. The
@@ -767,9 +778,7 @@ foreach {net pin} {VDD VDD VCM VCM IOTA IOTA EN EN P1 P1 P1_B P1_B P2 P2 P2_B P2
 }
 save mdac_core
 
-
-
-load mdac_core
+# The core for sign-off, and the OTA alone for checking it by itself
 gds write mdac_core.gds
 load ota
 gds write ota.gds
