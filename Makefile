@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 JOBS ?= 4
 
-all: netlists
+all: netlists layout
 
 -include rtl/logic.mk
 
@@ -37,6 +37,7 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run signoff/mdac_core.toml -j $(JOBS)
 	signoff run signoff/ascycle.toml -j $(JOBS)
 
 # Sweeps outside CI. What signoff prints, failures too, goes into doc/benches.md.
