@@ -36,9 +36,10 @@ test: all pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# Both configurations run whole, even when the first one fails.
 signoff: all
-	signoff run signoff/mdac_core.toml -j $(JOBS)
-	signoff run signoff/ascycle.toml -j $(JOBS)
+	status=0; signoff run signoff/mdac_core.toml -j $(JOBS) || status=1; \
+	signoff run signoff/ascycle.toml -j $(JOBS) || status=1; exit $$status
 
 # Sweeps outside CI. What signoff prints, failures too, goes into doc/benches.md.
 CROSSING_BENCHES := switch_ron cap_ratio ota comparator_trip ladder startup phasegen core_loop loop residue
