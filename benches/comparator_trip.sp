@@ -30,6 +30,9 @@ xl2 o2 hin vdd 0 sg13g2_inv_1
 xl3 o3 lop vdd 0 sg13g2_inv_1
 xl4 o4 lon vdd 0 sg13g2_inv_1
 
+* The strobe edge stops ngspice at the default tolerance in some mismatch samples.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save half clk hip lop ip in ips ins

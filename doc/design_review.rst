@@ -111,3 +111,129 @@ the plan and were checked against the built design.
      - The bench steps the output from -0.4 V to +0.4 V and back, using a sampled 0 V input with D = -1
        and then D = +1.
      - residue bench.
+
+Review of the first build
+-------------------------
+
+The first landing of the whole converter was read again, and three benches were run with more nodes saved.
+Each finding gives its severity, the fix that the design carries and the run or row that covers it. V6 and
+V10 belong to the model and schematic work that follows and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A whole-converter run took an hour, and the deck stopped with "timestep too small" at the enable
+       edge unless the whole run was held at reltol = 1e-4.
+     - Serious
+     - The stops were traced to the instants where the switched supply and phasegen power up and where the
+       comparators are strobed (doc/failures.md), without one device to blame, so reltol = 1e-4 stays. The
+       decks with XSPICE devices keep ngspice's default trtol (ngspice had lowered it to 1), the step cap
+       is 2 ns, and the over-range inputs moved to their own bench, so the 16-input converter deck is
+       18.6 us long.
+     - CPU time of every bench in doc/benches.md; the converter at tt_27C_1v20 at both settings, with the
+       same codes (doc/benches.md).
+   * - V2
+     - The residue error at the slow corner was gain lost at full-scale output.
+     - Serious
+     - OTA output stack sized for 0.35 to 0.75 V per side at 1.08 V, 0 C and 85 C.
+     - Row ota_gain_fs (ota bench, DC gain at +/-0.4 V differential output, at least 74 dB); residue_error.
+   * - V3
+     - An over-range input corrupted the next code through charge left on the summing nodes and the dummy.
+     - Serious
+     - Summing-node reset and dummy clearing sized for the worst case.
+     - Row overload_recovery on the overload bench (0 V, +0.45 V, 0 V, -0.45 V, 0 V) at every corner.
+   * - V4
+     - VCMI stepped 56 mV at each pair swap, and the summing-node common mode sat 120 mV off.
+     - Serious
+     - VCMI made low-impedance at the switching instants, summing-node common mode held, tail saturated.
+     - Rows vcmi_step and sum_cm (residue bench) and vcmi_settle (wakeup bench).
+   * - V5
+     - The switched logic supply dipped 70 mV at each clock edge while phasegen was timed on a steady supply.
+     - Moderate
+     - phasegen timed with the header in place.
+     - Rows phasegen_slot and phasegen_gap (phasegen bench with the header).
+   * - V6
+     - The schematics have no wires.
+     - Moderate
+     - Open: the analog leaves are redrawn with the model work that follows.
+     - Listed in signoff/pending.
+   * - V7
+     - Every switch had its own n-well on terminal A, four of them on each summing node.
+     - Moderate
+     - Terminal A of the summing-node switches is on the top-plate side, so no well sits on a summing node;
+       the output switches' well capacitance is counted in the loop benches.
+     - Loop, core_loop and residue rows on the extracted core.
+   * - V8
+     - README figures came from a run that had failed.
+     - Moderate
+     - Every figure in the README and doc/benches.md names the run that made it.
+     - README and doc/benches.md.
+   * - V9
+     - CI time did not add up once the model and its faults exist.
+     - Serious
+     - A budget of 180 CPU-minutes for the whole CI; the model agreement will be printed by the converter
+       bench itself.
+     - CPU time of every bench in doc/benches.md.
+   * - V10
+     - model_mc could not see capacitor mismatch.
+     - Serious
+     - Open for the model work: the ratio is measured by a charge-transfer run. The cap_ratio bench is that
+       run; its ratios change with the mismatch seed (doc/benches.md).
+     - Listed in signoff/pending.
+   * - V11
+     - The repairs' own figures were judged by nothing.
+     - Serious
+     - Own rows for the OTA gain at full-scale output, phasegen's slot and gaps, and the VCMI figures.
+     - The own rows in signoff/ascycle.toml.
+   * - V12
+     - A booster loop's stability was not shown.
+     - Serious
+     - The loop bench breaks each booster loop.
+     - Row booster_phase_margin at every corner.
+   * - V13
+     - The transfer-cycle decision came after the layout.
+     - Serious
+     - Noise budget worked before the layout (below).
+     - noise bench; the decision below.
+   * - V14
+     - The converter bench read its inputs at the sampling kick.
+     - Moderate
+     - Each input is the mean over 30 to 10 ns before its sampling edge.
+     - tests/test_measure.py, a record whose input is kicked at the edge.
+
+Noise budget and the transfer cycle
+-----------------------------------
+
+The budget is worked at ff_85C_1v32 with bcs capacitors, where kT is largest and the capacitors are
+smallest, for a -1 dBFS sine (0.252 V rms differential). ngspice has no periodic noise analysis and its
+devices are silent in transient, so the amplifier terms are estimates from .noise of the held transfer and
+amplify states (`signoff sim signoff/ascycle.toml noise --corner ff_85C_1v32`), integrated from 1 kHz to
+10 GHz at the differential output. Every sampling event on a pair of 0.90 pF per side (the cap_ratio bench
+reads Cf = 450 fF at that corner) adds 2kT/C, 105 uV differential.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Referred to the input (uV rms)
+   * - input sampling on pair A, 2kT/C
+     - 105
+   * - OTA and switches in the transfer (C0), noise_transfer_uv
+     - NOISE_TRANSFER
+   * - pair B sampling the transfer output, 2kT/C
+     - 105
+   * - later cycles, (noise_amplify_uv² + (2kT/C)²) / 3, halved in amplitude each cycle
+     - LATER
+   * - sum with the transfer
+     - SUM_WITH
+   * - quantization, 1 LSB / √12
+     - 226
+
+DECISION
