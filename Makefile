@@ -4,11 +4,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := switches mdac ota comparator ladder bias phasegen header
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout test pytest signoff clean crossings duty
+.PHONY: all netlists layout extracted test pytest signoff clean crossings duty
 
 JOBS ?= 4
 
-all: netlists layout
+all: netlists layout extracted
 
 -include rtl/logic.mk
 
@@ -29,6 +29,20 @@ build/layout/mdac_core.gds: layout/mdac_core.tcl spice/mdac_core.spice $(NETLIST
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@
+
+# Magic's extraction with the fingers of each device merged: the core netlist that both configurations
+# simulate. The layout fault rebuilds only the GDS, since signoff extract refuses a layout that fails LVS.
+extracted: build/layout/mdac_core.spice build/fixture/bias.spice build/fixture/comparator.spice
+
+build/layout/mdac_core.spice: build/layout/mdac_core.gds layout/merge_fingers.py
+	signoff extract signoff/mdac_core.toml -D merged= --to build/layout/magic
+	python3 layout/merge_fingers.py build/layout/magic/mdac_core.spice $@
+
+# Bias and comparators as bench fixtures of the core's own configuration, where they are no cells.
+# xschem comments out the top cell's .subckt and .ends, so they are restored here.
+build/fixture/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 # The project's test command: unit tests, then the whole sign-off
 test: all pytest signoff
