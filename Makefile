@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := switches mdac ota comparator ladder bias phasegen header
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout extracted test pytest signoff clean crossings duty
+.PHONY: all netlists layout extracted layout-png test pytest signoff clean crossings duty
 
 JOBS ?= 4
 
@@ -37,6 +37,12 @@ extracted: build/layout/mdac_core.spice build/fixture/bias.spice build/fixture/c
 build/layout/mdac_core.spice: build/layout/mdac_core.gds layout/merge_fingers.py
 	signoff extract signoff/mdac_core.toml -D merged= --to build/layout/magic
 	python3 layout/merge_fingers.py build/layout/magic/mdac_core.spice $@
+
+# Picture of the drawn core, committed as doc/mdac_core_layout.png
+PYTHON_EXE ?= python3
+
+layout-png: build/layout/mdac_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/mdac_core_layout.png
 
 # Bias and comparators as bench fixtures of the core's own configuration, where they are no cells.
 # xschem comments out the top cell's .subckt and .ends, so they are restored here.
