@@ -121,8 +121,11 @@ set columns {
 }
 set array_h [expr {($ring_rows - 1) * $pitch_y + $plate}]
 set bus_pitch 0.8
-set buses_down {ATP ATN ASP AFP ASN AFN VSS}
-set buses_up {BTP BTN BSP BFP BSN BFN DUMP DUMN VCMI}
+# Each top-plate bus runs between two grounded shields (SH*, drawn with the channels in the top
+# cell), because a bottom-plate bus of the other side beside it put 7.5 fF of cross coupling on a
+# summing node, 3 mV of residue error on the extracted core.
+set buses_down {SH1 ATP SH2 ATN SH3 ASP AFP ASN AFN VSS}
+set buses_up {SH4 BTP SH5 BTN SH6 BSP BFP BSN BFN DUMP DUMN VCMI}
 
 proc bus_y {net} {
     global buses_down buses_up bus_pitch array_h
@@ -211,6 +214,7 @@ for {set k 0} {$k < [llength $columns]} {incr k} {
 }
 
 foreach net [concat $buses_down $buses_up] {
+    if {[string match SH* $net]} continue
     set y [bus_y $net]
     set xs [dict get $bus_x $net]
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
@@ -513,9 +517,17 @@ proc ota_channel {wires y0} {
     global spine_x
     set tracks [dict create]
     set extent [dict create]
+
+    # The input pair's channel starts with the inputs either side of the tail and a free track
+    # after them, so that no output or fold track runs beside a summing node.
+    set slot 0
+    if {"INP" in [lmap wire $wires {lindex $wire 0}]} {
+        foreach net {INP TAIL INN} {dict set tracks $net [expr {$y0 + 0.8 * [incr slot] - 0.8}]}
+        incr slot
+    }
     foreach wire $wires {
         lassign $wire net x
-        if {![dict exists $tracks $net]} {dict set tracks $net [expr {$y0 + 0.8 * [dict size $tracks]}]}
+        if {![dict exists $tracks $net]} {dict set tracks $net [expr {$y0 + 0.8 * [incr slot] - 0.8}]}
         if {[dict exists $extent $net]} {
             lassign [dict get $extent $net] lo hi
             dict set extent $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
@@ -557,8 +569,11 @@ foreach row $ota_rows {
 load ota
 
 # spines on Metal4 left of the rows: every port, then every net that meets more than one channel
+# The inputs sit between supply spines, away from the outputs.
 set x_spine [expr {-$wmax / 2.0 - 2.0}]
-foreach net $ota_ports {
+set spine_order {VSS INP VDD INN VCM}
+foreach net $ota_ports {if {$net ni $spine_order} {lappend spine_order $net}}
+foreach net $spine_order {
     set spine_x($net) $x_spine
     set x_spine [expr {$x_spine - 0.8}]
 }
@@ -572,7 +587,7 @@ foreach row $row_list {
     set nets [lsort -unique [lmap wire $wires {lindex $wire 0}]]
     lappend channels [list $wires [expr {$top + 1.0}]]
     foreach net $nets {dict incr meets $net}
-    set y0 [expr {$top + 1.6 + 0.8 * [llength $nets]}]
+    set y0 [expr {$top + 1.6 + 0.8 * ([llength $nets] + ("INP" in $nets))}]
 }
 set ota_top $y0
 dict for {net count} $meets {
@@ -738,8 +753,25 @@ foreach net $side_nets i [lsearch -all $side_nets *] {
     via 3 $x $ya
     via 3 $x $yb
 }
-foreach net $buses_down {lappend reach(a,$net) {*}[dict get $bus_x $net]}
-foreach net $buses_up {lappend reach(b,$net) {*}[dict get $bus_x $net]}
+foreach side {a b} buses [list $buses_down $buses_up] {
+    foreach net $buses {
+        if {![string match SH* $net]} {
+            lappend reach($side,$net) {*}[dict get $bus_x $net]
+            continue
+        }
+
+        # shield: the whole channel, tied to the VSS side bus
+        set x [expr {$x_side + $side_pitch * [lsearch -exact $side_nets VSS]}]
+        lappend reach($side,$net) 0 $x
+        via 3 $x [dict get $track $side $net]
+    }
+}
+
+# The two top plates of a pair run equally far, so that their buses load both sides alike.
+foreach side {a b} pair {{ATP ATN} {BTP BTN}} {
+    set xs [concat {*}[lmap net $pair {set reach($side,$net)}]]
+    foreach net $pair {set reach($side,$net) $xs}
+}
 
 # Tracks run only as far as their wires; the ports are labelled at the left ends.
 set ports {VINP VINN VREFP VREFN VCMI OUTP OUTN VSS}
@@ -762,7 +794,7 @@ set x_ota [expr {$x_right + 4.0 - $ox1}]
 set y_ota [expr {[tcl::mathfunc::min {*}[dict values [dict get $track ca]]] - 0.2 - $oy1}]
 place ota $x_ota $y_ota
 set y [expr {$y_ota + 3.0}]
-foreach {net pin} {VSS VSS SUMP INN SUMN INP OUTP SENSEP OUTN SENSEN} {
+foreach {net pin} {SUMP INN VSS VSS SUMN INP VSS VSS OUTP SENSEP OUTN SENSEN} {
     set xa [expr {$x_side + $side_pitch * [lsearch -exact $side_nets $net]}]
     set xb [expr {$x_ota + $spine_x($pin)}]
     vline m4 $xa [expr {$y - 0.3}] [dict get $track a $net]

@@ -145,3 +145,40 @@ Symptom: in the same run, the 0 V code after +0.45 V read 13.5 LSB high at tt_27
 Cause: open. The summing nodes are reset in every gap, so the charge left is elsewhere (the dummy or the tracking pair after clipping, or the OTA still recovering from its rail when C0 starts). This is attempt 1.
 
 Fix: none yet; the row stays in signoff/pending.
+
+## Residue error on the extracted core (layout, residue)
+
+Symptom: with the MDAC core simulated on its extraction, `signoff sim signoff/ascycle.toml residue --corner
+tt_27C_1v20` read 9.26 mV against 0.6 mV, where the same bench reads 0.62 mV on the extracted devices with
+every wiring capacitor removed.
+
+Cause: two kinds of wiring. First, coupling into the summing nodes from lines that swing: in the array's bus
+channel the ATN bus ran beside the ASP bus (7.5 fF from a P-side bottom plate onto the N-side top plate, and
+4.8 fF for pair B), and in the OTA the INN spine ran beside the OUTP spine and the INP track beside the OUTN
+track (about 4 fF each). Removing either group of capacitors from a copy of the run took about 3 mV off.
+Second, what is left once those are gone: a waveform of the run shows the comparator strobe and CMFB refresh
+kicking the output about 60 mV at the start of the slot, and the old pair still holding 14.6 mV across the
+summing nodes when it lets go (3.0 mV with no wiring, because the extra 100 fF on each summing node slows
+the recovery). RST is high for about 0.4 ns and brings that only down to 3.7 mV before the new pair closes,
+so the wiring capacitance carries the rest into the next residue (the mechanism of the earlier residue note).
+
+Fix (attempt 1, layout): each top-plate bus between two grounded shields, both top plates of a pair run
+equally far, the OTA inputs between supply spines and away from the output tracks. The cross couplings fell
+to 0.5 fF at most and the bench read 3.44 mV at tt_27C_1v20. The remainder needs a summing-node reset that
+clears the slot's kick (a longer RST pulse or a wider reset switch), which is phasegen's and the core
+netlist's, not the layout's.
+
+## Decision-slot operating point on Magic's own netlist (loop)
+
+Symptom: the loop bench's decision-slot state failed its operating point on Magic's finger-by-finger netlist
+of the core (gmin and source stepping failed, then "Timestep too small" at vrefp in the transient operating
+point), while the other states and the schematic converged.
+
+Cause: in the slot neither pair B nor the dummy load is switched to anything, so BTP, BTN, BSP, BSN, BFP,
+BFN, DUMP and DUMN float, held only by the leakage of off switches whose n-wells sit on some of those very
+nodes. With 848 separate fingers, Newton did not find that point. A scratch copy of the slot state with
+1 Gohm from each of those eight nets to VCMI converged in 4.8 s of CPU with dynamic gmin stepping.
+
+Fix: the configurations simulate the merged netlist (141 devices), on which every state converges by dynamic
+gmin stepping at tt_27C_1v20, ss_0C_1v08 and ff_85C_1v32. Holding those eight nets through DC-only servos
+in the loop bench would make the slot state robust on any netlist.
