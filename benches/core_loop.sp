@@ -1,7 +1,7 @@
 * core_loop: differential loop gain of the MDAC core in amplify, loaded by both comparators
 .include ../spice/mdac_core.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/comparator.spice
+.include ../build/fixture/bias.spice
+.include ../build/fixture/comparator.spice
 .include stimulus.spice
 .param vdd=1.2 vref=0.4
 
@@ -63,6 +63,13 @@ rdum_b dum_b on_ctl 1
 rrst_b rst_b on_ctl 1
 rp2_b p2_b on_ctl 1
 
+* n-well of the output switches, which Magic does not extract: per side four sw2 wells of
+* 12.8 x 3.195 um and one unit well of 6.4 x 3.195 um, each over nBuLay
+xwellp1 outp 0 ddnwpsub w=12.8u l=3.195u mf=4
+xwellp2 outp 0 ddnwpsub w=6.4u l=3.195u
+xwelln1 outn 0 ddnwpsub w=12.8u l=3.195u mf=4
+xwelln2 outn 0 ddnwpsub w=6.4u l=3.195u
+
 * Loop break at the OTA outputs: the + terminal of each series source is the injection node (load side).
 vop outp aoutp dc 0 ac 0
 von outn aoutn dc 0 ac 0
@@ -75,7 +82,7 @@ bdcp dcp 0 v=max(0.1,min(1.1,v(vcmi)-2*(v(outp)-v(outn))))
 bdcn dcn 0 v=max(0.1,min(1.1,v(vcmi)+2*(v(outp)-v(outn))))
 lsumn dcp xcore.sumn 1e9
 lsump dcn xcore.sump 1e9
-bcm srv 0 v=max(0.05,min(1.0,v(xcore.xota.iota)+20*((v(outp)+v(outn))/2-v(vcm))))
+bcm srv 0 v=max(0.05,min(1.0,v(iota)+20*((v(outp)+v(outn))/2-v(vcm))))
 lcm srv xcore.xota.ctrl 1e9
 
 .control
