@@ -66,7 +66,7 @@ bdcp dcp 0 v=max(0.1,min(1.1,v(vcmi)-2*(v(outp)-v(outn))))
 bdcn dcn 0 v=max(0.1,min(1.1,v(vcmi)+2*(v(outp)-v(outn))))
 lsumn dcp xcore.sumn 1e9
 lsump dcn xcore.sump 1e9
-bcm srv 0 v=max(0.05,min(1.0,v(xcore.xota.iota)+20*((v(outp)+v(outn))/2-v(vcm))))
+bcm srv 0 v=max(0.05,min(1.0,v(iota)+20*((v(outp)+v(outn))/2-v(vcm))))
 lcm srv xcore.xota.ctrl 1e9
 
 .csparam vddval={vdd}
