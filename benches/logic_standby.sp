@@ -7,12 +7,13 @@ ven en_s 0 pwl(0 0 3u 0 3.001u {vdd})
 ren en_s en 50
 vclock clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclock clk_s clk 50
-xclkgate clkg clk en vdd 0 sg13g2_lgcp_1
 vporb porb 0 {vdd}
 vdp dp 0 0
 vdn dn 0 0
 
+* clock gate on the switched supply, as in phasegen
 xheader vdd 0 en vddl enl header
+xclkgate clkg clk en vddl 0 sg13g2_lgcp_1
 xlogic vddl 0 clkg enl porb dp dn sela xfer ina first track valid
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 logic
 

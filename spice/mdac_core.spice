@@ -57,11 +57,18 @@ xbdnp VREFN BSP BDN BDN_B VSS sw2
 xbdnn VREFP BSN BDN BDN_B VSS sw2
 xbdz BSP BSN BDZ BDZ_B VSS sw2
 
-* dummy load for C9 and the summing-node reset
+* dummy load for C9
 xdump OUTP DUMP DUM DUM_B VSS switches
 xdumn OUTN DUMN DUM DUM_B VSS switches
-xrstp VCMI SUMP RST RST_B VSS switches
-xrstn VCMI SUMN RST RST_B VSS switches
+
+* resets in every gap between feedback pairs
+* After an over-range conversion the summing nodes sit up to 0.3 V apart on about 250 fF each, so
+* RST needs about 1 kohm for 2 ns or more at ss to leave under 1 mV. The dummy plates are cleared to
+* VCM in the same pulse, so a railed C9 leaves nothing for the next one.
+xrstp VCMI SUMP RST RST_B VSS sw2
+xrstn VCMI SUMN RST RST_B VSS sw2
+xdclrp VCM DUMP RST RST_B VSS switches
+xdclrn VCM DUMN RST RST_B VSS switches
 
 * estimated wire loads
 xwsp SUMP VSS cparasitic C=20f

@@ -1,0 +1,60 @@
+* overload: recovery of the 0 V code after over-range inputs of both signs
+.include ../spice/ascycle.spice
+.include ../spice/logic_cosim.spice
+.include stimulus.spice
+.include from_rest.spice
+.param vdd=1.2 vref=0.4
+
+ven en_s 0 pwl(0 0 270n 0 271n {vdd})
+ren en_s en 50
+
+* 0 V, +0.45 V, 0 V, -0.45 V and 0 V, one a microsecond, each changing about half a conversion before
+* it is sampled (the first TRACK pulse ends 1.8 to 2.2 us after the start)
+vinp vinp_s 0 pwl(
++ 0u {vcm} 2.4u {vcm} 2.41u {vcm+0.45/2} 3.4u {vcm+0.45/2} 3.41u {vcm}
++ 4.4u {vcm} 4.41u {vcm-0.45/2} 5.4u {vcm-0.45/2} 5.41u {vcm})
+vinn vinn_s 0 pwl(
++ 0u {vcm} 2.4u {vcm} 2.41u {vcm-0.45/2} 3.4u {vcm-0.45/2} 3.41u {vcm}
++ 4.4u {vcm} 4.41u {vcm+0.45/2} 5.4u {vcm+0.45/2} 5.41u {vcm})
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm clk en
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid track ascycle
+
+* readout load
+cl9 code9 0 20f
+cl8 code8 0 20f
+cl7 code7 0 20f
+cl6 code6 0 20f
+cl5 code5 0 20f
+cl4 code4 0 20f
+cl3 code3 0 20f
+cl2 code2 0 20f
+cl1 code1 0 20f
+cl0 code0 0 20f
+clv valid 0 20f
+clt track 0 20f
+
+.option klu reltol=1e-4
+
+.control
+set num_threads=1
+save v(valid) v(track) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 2n 7.6u 0 1n uic
+linearize
+let valid = v(valid)
+let track = v(track)
+let code9 = v(code9)
+let code8 = v(code8)
+let code7 = v(code7)
+let code6 = v(code6)
+let code5 = v(code5)
+let code4 = v(code4)
+let code3 = v(code3)
+let code2 = v(code2)
+let code1 = v(code1)
+let code0 = v(code0)
+set wr_singlescale
+set wr_vecnames
+wrdata overload.txt valid track code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+.endc
+.end

@@ -7,7 +7,9 @@ outputs with 20 fF.
 
 | Bench | Rows | Circuit | Stimulus and measurement |
 |---|---|---|---|
-| converter | dc_codes_typical, dc_codes, overload_recovery | whole IP, logic by d_cosim | one wake-up, 16 DC inputs at -0.3700 + k x 0.04933 V, then +0.45 V, 0 V, -0.45 V, 0 V; `measure/converter.py` pairs the nth VALID with the nth TRACK pulse and fits a line through the end codes |
+| converter | dc_codes_typical, dc_codes | whole IP, logic by d_cosim | one wake-up, 16 DC inputs at -0.3700 + k x 0.04933 V, then +0.45 V, 0 V, -0.45 V, 0 V; `measure/converter.py` pairs the nth VALID with the nth TRACK pulse and fits a line through the end codes |
+| overload | overload_recovery | whole IP, logic by d_cosim | one wake-up, then 0 V, +0.45 V, 0 V, -0.45 V and 0 V, one a conversion; `measure/overload.py` pairs VALIDs with TRACK pulses and prints the worst distance of a 0 V code after an over-range input from the first 0 V code |
+| phasegen | phasegen_slot, phasegen_gap | phasegen on the header's VDDL with the logic as kit gates on it, comparators, switch gates lumped | nine edges with the modes from the bench; the slot from the edge to the release of the feedback pair, the smallest gap between a control going off and another coming on (and between P1 and P2), the VDDL dip, and standby on both pins |
 | wakeup | wakeup, wakeup_stretch | whole IP, logic by d_cosim | EN edge with VIN at +0.2963 V; `measure/wakeup.py` finds the first code after which every code stays within 2 LSB of the settled one |
 | residue | residue_error | MDAC core with bias, ladder, comparators and phasegen, modes from the bench | output steps from -0.4 V to +0.4 V and back in amplify, read 45 ns after the feedback pair closes |
 | loop | ota_phase_margin, cm_phase_margin | MDAC core held in transfer, amplify, C9, decision slot and wake hold | Tian's method at the OTA outputs, differential and common-mode injection; the worst margin of each loop |
@@ -16,8 +18,9 @@ outputs with 20 fF.
 | startup | bias_startup | bias loaded by the OTA | supply ramp with EN high, then EN low and high; worst time to 1% of the final bias current |
 | logic | logic_bench, logic_reset | RTL in Verilator and Icarus | self-checking bench against `model/correction.py`, and the reset test |
 
-Block benches (`switch_ron`, `ota`, `ota_cmfb`, `comparator`, `ladder`, `phasegen`, `logic_standby`) are
-run while designing and carry no row.
+Block benches (`switch_ron`, `ota`, `ota_cmfb`, `comparator`, `ladder`, `logic_standby`, `overload_core`) are
+run while designing and carry no row. `overload_core` is the over-range recovery on the MDAC core alone, about
+6 minutes a run against 25 for `overload`.
 
 ## CPU time
 

@@ -48,7 +48,7 @@ Symptom: the 130-cell logic as kit gates drew 1.21 uA at ff 1.32 V 85 C with EN 
 
 Cause: kit cell leakage at 85 C is about three times what the budget assumed.
 
-Fix: the planned fallback. The logic runs from VDDL, a supply that a long-channel PMOS (the header cell) switches off while EN is low. ENL, which holds the logic in reset, rises only once VDDL is above mid-rail, so the flip-flops leave reset on a full supply. `benches/logic_standby.sp` reads 0.33 uA at ff_85C_1v32 with CLK running, including the header and its sense gates.
+Fix: the planned fallback. The logic runs from VDDL, a supply that a long-channel PMOS (the header cell) switches off while EN is low. ENL, which holds the logic in reset, rises only once VDDL is above mid-rail, so the flip-flops leave reset on a full supply. `benches/logic_standby.sp` read 0.33 uA at ff_85C_1v32 with CLK running, including the header and its sense gates, most of it in a clock gate on VDD. With the clock gate on VDDL, where phasegen has it, and the 32 um header, it reads 0.014 uA.
 
 ## Phase generator standby of 1.12 uA (phasegen)
 
@@ -138,10 +138,33 @@ Cause: the deck assumed the first TRACK pulse would end 1.4 us into the run. Sin
 
 Fix: each input now changes 0.4 us later, about half a conversion before its sample at every corner, and the run is 23.2 us long. With the codes paired to the inputs that were really sampled, the ss run reads 1.5 LSB over its 15 ramp codes (worked from that run's record, not a new run).
 
-## Over-range recovery (converter, row overload_recovery)
+## Over-range recovery (overload, row overload_recovery)
 
-Symptom: in the same run, the 0 V code after +0.45 V read 13.5 LSB high at tt_27C_1v20 and about 66 LSB high at ss_0C_1v08, against 2 LSB, but 0.2 LSB at ff_85C_1v32.
+Symptom: the 0 V code after +0.45 V read 13.5 LSB high at tt_27C_1v20 and about 66 LSB high at ss_0C_1v08 in the converter run of 896e07a. The over-range inputs now have their own bench. `signoff sim signoff/ascycle.toml overload --corner tt_27C_1v20` read codes 512, 1023, 522, 0 and 506 (error_lsb 10), and a rerun of the same deck at ss_0C_1v08 with the core nodes saved read 512, 1023, 574, 0 and 474 (error_lsb 62). Attempt 1 was the reset in every gap, which left the cause open.
 
-Cause: open. The summing nodes are reset in every gap, so the charge left is elsewhere (the dummy or the tracking pair after clipping, or the OTA still recovering from its rail when C0 starts). This is attempt 1.
+Cause, in the ss rerun: the +0.45 V conversion rails the residue from C5 on, and in its C9 OUTP and OUTN sit at 1.049 V and 0.000 V with SUMP and SUMN 288 mV apart. Pair B lets go at 4207.7 ns. RST is a runt, above mid-rail only from 4208.55 to 4208.87 ns with a peak of 1.13 V, because the RSTOFF stage had 3 fF and one switch unit per side, and it takes the summing nodes from 304 mV to 198 mV apart. Pair A closes at 4209.8 ns on 196 mV, and its transfer settles at +48.0 mV where the first 0 V transfer settled at +0.01 mV, so about 245 fF per side carries the difference into 1 pF. The dummy plates keep 1.050 V until the next C9 at 5110 ns, where they kick the output to +531 mV. That settles within 40 ns, so it costs no code, but we clear them anyway.
 
-Fix: none yet; the row stays in signoff/pending.
+Attempt 2: RST on two switch units per side, a 2.2 ns pulse at ss (Crstoff 6.5 um), and the dummy plates cleared to VCM in the same pulse. In a first version of `benches/overload_core.sp` (the MDAC core with bias, comparators and phasegen, modes from the bench, 6 minutes a run) the second 0 V transfer still read -1.76 mV against the first at ss_0C_1v08, which is 2.25 LSB. The summing nodes were now within 5 mV when pair A closed, but pair B's top plates were still 230 mV apart. BTOP closed at the same moment as ASUM, and as B's top plates went to VCMI the junction of B's summing switch (its n-well on BTP, its drain on SUMP) carried the step into the closed node. A variant that also shorted the OTA outputs to VCM during RST moved the floating plates further and read -8.2 mV, so it was dropped.
+
+Attempt 3: P1, and with it the top-plate switches, comes back at LATCH instead of CLOSE, so the pair that was in feedback has its top plates at VCMI while RST is still on, and nothing on the far side of the summing switches moves after the new pair closes. The core bench read -0.055 mV (0.07 LSB) at ss_0C_1v08 (`signoff sim signoff/ascycle.toml overload_core --corner ss_0C_1v08`). In the whole converter the overload bench then read codes 512, 1023, 512, 0, 513 at ss_0C_1v08 (error_lsb 1) and 512, 1023, 509, 0, 512 at both tt_27C_1v20 and ff_85C_1v32 (error_lsb 3), from `signoff sim signoff/ascycle.toml overload --corner CORNER`. The row is still missed at tt and ff after three attempts, so it is handed back at 3 LSB.
+
+What is left, from a rerun of `benches/overload_core.sp` at tt_27C_1v20 with the core nodes saved (-2.54 mV, 3.3 LSB): the summing nodes are within 0.4 mV and pair B's top plates within 1 mV when pair A closes, yet the charge across A's capacitors settles 2.55 fC away from the first transfer, 1.4 fC of it gained during the RST pulse. Pair A's top plates are sampled at the C9 edge while the summing nodes are still 281 mV apart, and each top plate is joined to its summing node by the off summing switch (its PMOS n-well on ATP, its drain on SUMP, about 6 fF). When RST pulls the summing nodes together, that capacitance pushes about 1.7 fC into A's floating plates, and A carries it into the transfer. In a diagnostic copy of the core with the well of A's summing switches on VDD, the error fell to -0.76 mV (1.0 LSB). The remainder matches the input pair's gate-drain capacitance, with the fold nodes still 47 mV apart at closing because the OTA output is still railed then. The next step is to open pair A's top plates for the input only after RST has cleared the summing nodes (C9 tracks VIN, so its sampling edge can move into the gap), or to keep the residue off the rails.
+
+Fix: RST drives two units per side and lasts 1.4 ns at ff_85C_1v32, 2.1 ns at ss_0C_1v08 and 2.8 ns at ss_85C_1v08 (`benches/phasegen.sp`). Two more units clear the dummy plates to VCM, and the top plates return at LATCH. A RST pulse that starts at LATCH makes the gap between feedback pairs 3.4 to 6.9 ns, against 1.3 to 2.5 ns before, which shortens amplify by as much.
+
+## Switched logic supply dip with the logic on it (phasegen, header)
+
+Symptom: with the logic's gate netlist on VDDL, `benches/phasegen.sp` at ss_0C_1v08 saw VDDL fall by 90 to 165 mV about 2 ns after each clock edge, deeper as the logic's registers filled, and at the 1000 ns edge the pair-select latch kept SELA = 0, so pair B stayed in feedback (state_errors 24). The dip was 200 mV at tt_27C_1v20 and 300 mV at ff_85C_1v32. The review had seen 70 mV at ss in the residue bench, which has no logic on VDDL.
+
+Cause: in the first 2 ns after an edge the 41 flip-flops and phasegen drew about 0.27 pC from the 1.9 pF of decoupling and only 0.07 pC through the 8 um header, which has about 2 kohm at ss. The pair-select latch is open only from SLOT to LATCH, 0.5 ns at ss with the 2.16 um Clatch, and VDDL was still 34 mV low there. In the same bench the gap between P1 falling and P2 rising was 0.91 ns at tt_27C_1v20 and 0.95 ns at ff_85C_1v32.
+
+Fix: the header is 32 um wide and VDDL has 3.75 pF (four 25 um squares), Clatch is 6 um, which opens the latch for 1.1 ns at ff_85C_1v32, and Cbottom is 4.5 um for the P1 to P2 gap. The phasegen bench now reads:
+
+| Corner (`signoff sim ... phasegen`) | slot_ns | gap_ns | swap_gap_ns | rst_width_ns | vddl_dip_mv | state_errors |
+|---|---|---|---|---|---|---|
+| tt_27C_1v20 | 6.28 | 1.36 | 3.89 | 1.50 | 110 | 0 |
+| ss_0C_1v08 | 9.04 | 1.92 | 5.59 | 2.15 | 75 | 0 |
+| ff_85C_1v32 | 5.36 | 1.13 | 3.40 | 1.36 | 181 | 0 |
+| ss_85C_1v08 (`benches/crossings.toml`) | 10.81 | 2.34 | 6.90 | 2.76 | 83 | 0 |
+
+The dip stays large at ff, where the flip-flops switch fastest, but the supply is then 1.32 V and VDDL is back within 30 mV by the strobe. The smallest gap at ss_85C_1v08 is 2.34 ns, a little over the 1 to 2 ns that we aim for. The header passes 15 nA at ff_85C_1v32 in standby.
