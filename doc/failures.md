@@ -150,7 +150,7 @@ Attempt 3: P1, and with it the top-plate switches, comes back at LATCH instead o
 
 What is left, from a rerun of `benches/overload_core.sp` at tt_27C_1v20 with the core nodes saved (-2.54 mV, 3.3 LSB): the summing nodes are within 0.4 mV and pair B's top plates within 1 mV when pair A closes, yet the charge across A's capacitors settles 2.55 fC away from the first transfer, 1.4 fC of it gained during the RST pulse. Pair A's top plates are sampled at the C9 edge while the summing nodes are still 281 mV apart, and each top plate is joined to its summing node by the off summing switch (its PMOS n-well on ATP, its drain on SUMP, about 6 fF). When RST pulls the summing nodes together, that capacitance pushes about 1.7 fC into A's floating plates, and A carries it into the transfer. In a diagnostic copy of the core with the well of A's summing switches on VDD, the error fell to -0.76 mV (1.0 LSB). The remainder matches the input pair's gate-drain capacitance, with the fold nodes still 47 mV apart at closing because the OTA output is still railed then. The next step is to open pair A's top plates for the input only after RST has cleared the summing nodes (C9 tracks VIN, so its sampling edge can move into the gap), or to keep the residue off the rails.
 
-Fix: RST drives two units per side and lasts 1.4 ns at ff_85C_1v32, 2.1 ns at ss_0C_1v08 and 2.8 ns at ss_85C_1v08 (`benches/phasegen.sp`). Two more units clear the dummy plates to VCM, and the top plates return at LATCH. A RST pulse that starts at LATCH makes the gap between feedback pairs 3.4 to 6.9 ns, against 1.3 to 2.5 ns before, which shortens amplify by as much.
+Fix: RST drives two units per side and lasts 1.4 ns at ff_85C_1v32, 2.1 ns at ss_0C_1v08 and 2.8 ns at ss_85C_1v08 (`benches/phasegen.sp`). Two more units clear the dummy plates to VCM, and the top plates return at LATCH. A RST pulse that starts at LATCH makes the gap between feedback pairs 3.4 to 6.9 ns, against 1.3 to 2.5 ns before, which shortens amplify by as much. The same timing also removed most of the residue error that the residue note above left open, which was the old pair's summing-node error handed on in the same way: `signoff sim signoff/ascycle.toml residue` read 0.72 mV at tt_27C_1v20 on 12f7483 and now reads 0.069 mV at tt_27C_1v20, 0.166 mV at ss_0C_1v08 and 0.081 mV at ff_85C_1v32.
 
 ## Switched logic supply dip with the logic on it (phasegen, header)
 
