@@ -651,8 +651,8 @@ set gap 3.4
 
 # Channel tracks: the array's own buses first, then the nets that come from elsewhere. The
 # reference tracks lie between the summing nodes and the outputs, to keep them apart.
-set signal_a [concat $buses_down {SUMP VREFP SUMN VREFN VCMI OUTP VINP OUTN VINN}]
-set signal_b [concat $buses_up {SUMP VREFP SUMN VREFN OUTP OUTN}]
+set signal_a [concat $buses_down {SUMP VREFP SUMN VREFN VCMI OUTP VINP OUTN VINN VCM}]
+set signal_b [concat $buses_up {SUMP VREFP SUMN VREFN OUTP OUTN VCM}]
 foreach net $signal_a i [lsearch -all $signal_a *] {dict set track a $net [expr {-7.0 - $bus_pitch * $i}]}
 foreach net $signal_b i [lsearch -all $signal_b *] {dict set track b $net [expr {$array_h + 7.0 + $bus_pitch * $i}]}
 set y_row(a) [expr {-7.0 - $bus_pitch * [llength $signal_a] - 9.0}]
@@ -730,7 +730,7 @@ proc switch_row {side instances} {
 set x_rows [expr {max([switch_row a $row_a], [switch_row b $row_b])}]
 
 # side bus on Metal4
-set side_nets {SUMP VREFP SUMN VREFN VCMI OUTP VSS OUTN}
+set side_nets {SUMP VREFP SUMN VREFN VCMI OUTP VSS OUTN VCM}
 set side_pitch 1.6
 set x_side [expr {$x_rows + 3.0}]
 set x_right [expr {$x_side + $side_pitch * [llength $side_nets] + 1.0}]
@@ -794,7 +794,7 @@ set x_ota [expr {$x_right + 4.0 - $ox1}]
 set y_ota [expr {[tcl::mathfunc::min {*}[dict values [dict get $track ca]]] - 0.2 - $oy1}]
 place ota $x_ota $y_ota
 set y [expr {$y_ota + 3.0}]
-foreach {net pin} {SUMP INN VSS VSS SUMN INP VSS VSS OUTP SENSEP OUTN SENSEN} {
+foreach {net pin} {SUMP INN VSS VSS SUMN INP VSS VSS OUTP SENSEP OUTN SENSEN VCM VCM} {
     set xa [expr {$x_side + $side_pitch * [lsearch -exact $side_nets $net]}]
     set xb [expr {$x_ota + $spine_x($pin)}]
     vline m4 $xa [expr {$y - 0.3}] [dict get $track a $net]
