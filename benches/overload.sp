@@ -38,8 +38,11 @@ clt track 0 20f
 
 .control
 set num_threads=1
+* ngspice lowers trtol to 1 wherever XSPICE devices sit, which costs the analog many time points;
+* the bridges place their own breakpoints, so the default of 7 is kept.
+set xtrtol=7
 save v(valid) v(track) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 2n 7.6u 0 1n uic
+tran 2n 7.6u 0 2n uic
 linearize
 let valid = v(valid)
 let track = v(track)

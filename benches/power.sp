@@ -27,23 +27,23 @@ cl0 code0 0 20f
 clv valid 0 20f
 clt track 0 20f
 
-* Power of every source that feeds the IP, over two whole conversions after wake-up (the first
+* Power of every source that feeds the IP, over one whole conversion after wake-up (the first
 * sampling edge comes about 1.9 us after the start at tt_27C_1v20). The reference sources
 * sit behind 10 ohm and 100 nF, so their average is what the pins draw.
 .option klu reltol=1e-4 method=trap
 
 .control
 set num_threads=1
-tran 2n 4u 0 2n uic
+tran 2n 3u 0 2n uic
 let psupply = -v(vdd) * i(vsupply)
 let prefp = -v(refp_s) * i(vrefp_source)
 let prefn = -v(refn_s) * i(vrefn_source)
 let pvcm = -v(vcm_s) * i(vcm_source)
 let pclock = -v(clk_s) * i(vclock)
-meas tran supply_w avg psupply from=2u to=4u
-meas tran refp_w avg prefp from=2u to=4u
-meas tran refn_w avg prefn from=2u to=4u
-meas tran vcm_w avg pvcm from=2u to=4u
+meas tran supply_w avg psupply from=2u to=3u
+meas tran refp_w avg prefp from=2u to=3u
+meas tran refn_w avg prefn from=2u to=3u
+meas tran vcm_w avg pvcm from=2u to=3u
 let total = 1e3 * (supply_w + refp_w + refn_w + vcm_w)
 echo "power_mw = $&total"
 let supply_mw = 1e3 * supply_w
