@@ -64,6 +64,20 @@ von outn aoutn dc 0 ac 0
 iop 0 outp dc 0 ac 0
 ion 0 outn dc 0 ac 0
 
+* Booster loop breaks. Each booster drives its cascode gate through a 0.4 kohm rppd inside the OTA,
+* so a series voltage v is injected as its Norton pair, a current v/R from the booster side to the
+* gate side; the shunt current goes into the gate side. The bench's own copy of that resistor gives R.
+ivbn1 xcore.xota.bnn xcore.xota.gnn dc 0 ac 0
+isbn1 0 xcore.xota.gnn dc 0 ac 0
+ivbn2 xcore.xota.bnp xcore.xota.gnp dc 0 ac 0
+isbn2 0 xcore.xota.gnp dc 0 ac 0
+ivbp1 xcore.xota.bpn xcore.xota.gpn dc 0 ac 0
+isbp1 0 xcore.xota.gpn dc 0 ac 0
+ivbp2 xcore.xota.bpp xcore.xota.gpp dc 0 ac 0
+isbp2 0 xcore.xota.gpp dc 0 ac 0
+xrcal rcal 0 0 rppd w=0.5u l=0.5u m=1 b=0
+ical 0 rcal dc 0 ac 0
+
 * DC-only servos that set the operating point of the charge-defined nodes. Behind 1e9 H they are
 * open at every frequency of interest, so they take no part in the loops.
 bdcp dcp 0 v=max(0.1,min(1.1,v(vcmi)-2*(v(outp)-v(outn))))
@@ -79,6 +93,19 @@ set num_threads=1
 option rshunt=1e12
 set dmworst = 180
 set cmworst = 180
+set bstworst = 180
+
+* resistance of the booster break at this corner
+alter @ical[acmag] = 1
+ac lin 1 1k 1k
+let rbreak = real(v(rcal))
+alter @ical[acmag] = 0
+let ginject = 1/rbreak
+set ginject = "$&ginject"
+echo "booster_break_ohm = $&rbreak"
+set boosters = ( bn1 bn2 bp1 bp2 )
+set drives = ( xcore.xota.bnn xcore.xota.bnp xcore.xota.bpn xcore.xota.bpp )
+set gates = ( xcore.xota.gnn xcore.xota.gnp xcore.xota.gpn xcore.xota.gpp )
 set controls = ( atop btop asum bsum acfo bcfo acso bcso ain adp adn adz bdp bdn bdz dum rst p1 p2 )
 foreach state 1 2 3 4 5
   foreach control $controls
@@ -162,8 +189,42 @@ foreach state 1 2 3 4 5
       end
     end
   end
+
+  * each booster loop, with the main loop closed as the state leaves it
+  foreach k 1 2 3 4
+    set booster = $boosters[$k]
+    set drive = $drives[$k]
+    set gate = $gates[$k]
+    alter @iv{$booster}[acmag] = $ginject
+    ac dec 20 1k 10g
+    set voltage_run = $curplot
+    let vx = v($gate)
+    let ix = -((v($drive)-v($gate))*$ginject + $ginject)
+    alter @iv{$booster}[acmag] = 0
+    alter @is{$booster}[acmag] = 1
+    ac dec 20 1k 10g
+    let vy = v($gate)
+    let iy = -((v($drive)-v($gate))*$ginject)
+    alter @is{$booster}[acmag] = 0
+    let tl = -1/(1-1/(2*({$voltage_run}.ix*vy-{$voltage_run}.vx*iy)+{$voltage_run}.vx+iy))
+    let tdb = db(tl)
+    let tph = 180*cph(tl)/pi
+    meas ac crossing when tdb=0
+    meas ac phase find tph when tdb=0
+    let wrapped = phase-360*floor((phase+180)/360)
+    let margin = 180+wrapped
+    let crossing_mhz = crossing/1e6
+    let lowgain = tdb[0]
+    echo "booster_{$booster}_margin_{$label}_deg = $&margin"
+    echo "booster_{$booster}_crossing_{$label}_mhz = $&crossing_mhz"
+    echo "booster_{$booster}_gain_{$label}_db = $&lowgain"
+    if margin lt $bstworst
+      set bstworst = "$&margin"
+    end
+  end
 end
 echo "dm_phase_margin_deg = $dmworst"
 echo "cm_phase_margin_deg = $cmworst"
+echo "booster_phase_margin_deg = $bstworst"
 .endc
 .end

@@ -131,7 +131,7 @@ lcm srv xota.ctrl 1e9
 .control
 set num_threads=1
 option rshunt=1e12
-* open-loop gain, balanced and at +/-0.4 V differential output
+* open-loop gain, balanced and at +/-0.4 V differential output (each output 0.35 V to 0.75 V)
 alter @vfb[dc] = $&vddval
 alter @vfbb[dc] = 0
 alter @vdac[dc] = $&vddval
@@ -159,15 +159,21 @@ alter @vtarget[dc] = 0.4
 ac dec 20 100 10g
 let aol = db((v(oap)-v(oan))/(v(inp)-v(inn)))
 meas ac a0_high_db find aol at=100
+* The output reaches -0.4 V only with D = -1, so the DAC plates swap references for that point. With
+* D = +1 left in place, an off CSO switch would forward-bias its well by 0.4 V and load the output.
 alter @vtarget[dc] = -0.4
+alter @vrefpx[pwl] = [ 0 0.35 300n 0.35 301n 0.55 ]
+alter @vrefnx[pwl] = [ 0 0.75 300n 0.75 301n 0.55 ]
 ac dec 20 100 10g
 let aol = db((v(oap)-v(oan))/(v(inp)-v(inn)))
 meas ac a0_low_db find aol at=100
-let a0_swing_db = ac2.a0_high_db
-if a0_low_db lt a0_swing_db
-  let a0_swing_db = a0_low_db
+alter @vrefpx[pwl] = [ 0 0.75 300n 0.75 301n 0.55 ]
+alter @vrefnx[pwl] = [ 0 0.35 300n 0.35 301n 0.55 ]
+let a0_fs_db = ac2.a0_high_db
+if a0_low_db lt a0_fs_db
+  let a0_fs_db = a0_low_db
 end
-echo "a0_swing_db = $&a0_swing_db"
+echo "a0_fs_db = $&a0_fs_db"
 alter @vtarget[dc] = 0
 alter @vbrkp[acmag] = 0
 alter @vbrkn[acmag] = 0

@@ -37,15 +37,23 @@ xcore vdd 0 vinp vinn vrefp vrefn vcm vcmi iota en outp outn outp outn
 * the logic's clock input
 cclkg clkg 0 30f
 
+* An unloaded copy of the bias gives the design value of VCMI, against which the summing nodes are read.
+xbiasref vdd 0 en iotaref vcmiref porbref bias
+xiotaref iotaref iotaref 0 0 sg13_lv_nmos w=11.4u l=2u
+
 .option reltol=1e-4 klu
 
 * Each step is read 45 ns after the new feedback pair closes, against 2 x 0 V - D x (VREFP - VREFN) at the pins.
 .control
 set num_threads=1
-save v(outp) v(outn) v(asum) v(vrefp) v(vrefn) v(dp) v(dn)
+save v(outp) v(outn) v(asum) v(bsum) v(vrefp) v(vrefn) v(dp) v(dn) v(vcmi) v(vcmiref) v(xcore.sump) v(xcore.sumn) v(xcore.xota.tail)
 tran 1n 1.7u uic
 let vout = v(outp) - v(outn)
 let vref_pins = v(vrefp) - v(vrefn)
+let sumcm = (v(xcore.sump) + v(xcore.sumn))/2
+let sumcm_error = abs(sumcm - v(vcmiref))
+
+* full-scale steps
 meas tran close2 when v(asum)=0.6 rise=1 from=1300n
 meas tran close4 when v(asum)=0.6 rise=1 from=1500n
 let t2 = close2 + 45n
@@ -71,5 +79,53 @@ echo "error_up_mv = $&error2"
 echo "error_down_mv = $&error4"
 echo "step_up_from_v = $&start2"
 echo "step_down_from_v = $&start4"
+
+* VCMI and the summing-node common mode in C0 to C5. C0 starts at the edge at 1.1 us; A closes
+* the loop in C0, C2 and C4, B in C1, C3 and C5.
+let vcmi_step = 0
+foreach k 0 1 2 3 4 5
+  let cstart = 1100n + $k*100n
+  let cend = cstart + 100n
+  meas tran vhigh max v(vcmi) from=$&cstart to=$&cend
+  meas tran vlow min v(vcmi) from=$&cstart to=$&cend
+  if vhigh - vlow > vcmi_step
+    let vcmi_step = vhigh - vlow
+  end
+end
+let sum_cm_worst = 0
+let tail_low = 1
+foreach k 0 2 4
+  let cstart = 1100n + $k*100n
+  meas tran closek when v(asum)=0.6 rise=1 from=$&cstart
+  let tk = closek + 45n
+  meas tran cmk find sumcm_error at=$&tk
+  if cmk > sum_cm_worst
+    let sum_cm_worst = cmk
+  end
+  meas tran tailk find v(xcore.xota.tail) at=$&tk
+  if tailk < tail_low
+    let tail_low = tailk
+  end
+end
+foreach k 1 3 5
+  let cstart = 1100n + $k*100n
+  meas tran closek when v(bsum)=0.6 rise=1 from=$&cstart
+  let tk = closek + 45n
+  meas tran cmk find sumcm_error at=$&tk
+  if cmk > sum_cm_worst
+    let sum_cm_worst = cmk
+  end
+  meas tran tailk find v(xcore.xota.tail) at=$&tk
+  if tailk < tail_low
+    let tail_low = tailk
+  end
+end
+let vcmi_step_mv = 1e3 * vcmi_step
+let sum_cm_error_mv = 1e3 * sum_cm_worst
+let tail_min_mv = 1e3 * tail_low
+echo "vcmi_step_mv = $&vcmi_step_mv"
+echo "sum_cm_error_mv = $&sum_cm_error_mv"
+echo "tail_min_mv = $&tail_min_mv"
+meas tran vcmi_design find v(vcmiref) at=1650n
 .endc
 .end

@@ -32,7 +32,19 @@ clt track 0 20f
 .control
 set num_threads=1
 save v(en) v(valid) v(track) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(xdut.vcmi)
 tran 2n 9u 0 1n uic
+
+* VCMI just ahead of the first sampling edge, where C0 starts (the end of the first TRACK pulse), against
+* the same point ahead of the last one. TRACK falls a gate delay after the clock edge, so VCMI is read 5 ns earlier.
+meas tran first_sample when v(track)=0.5 fall=1
+meas tran last_sample when v(track)=0.5 fall=last
+let first_read = first_sample - 5n
+let last_read = last_sample - 5n
+meas tran vcmi_first find v(xdut.vcmi) at=$&first_read
+meas tran vcmi_last find v(xdut.vcmi) at=$&last_read
+let vcmi_settle_mv = 1e3*abs(vcmi_first - vcmi_last)
+echo "vcmi_settle_mv = $&vcmi_settle_mv"
 linearize
 let en = v(en)
 let valid = v(valid)

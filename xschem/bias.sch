@@ -167,9 +167,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 470 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l44 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 530 0 1 {name=l45 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 320 530 0 1 {name=l45 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l46 sig_type=std_logic lab=VDD}
-T {VCMI replica, 2.3 x core current} 360 540 0 0 0.2 0.2 {}
+T {replica stack feed, 2.3 x core current} 360 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 500 0 0 {name=MNV
 l=2u
 w=18u
@@ -178,11 +178,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 470 0 1 {name=l47 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 740 470 0 1 {name=l47 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 700 500 0 0 {name=l48 sig_type=std_logic lab=W}
 C {devices/lab_pin.sym} 740 530 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 500 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {same subtraction as IOTA, leaves 5 uA} 780 540 0 0 0.2 0.2 {}
+T {same subtraction as IOTA, leaves 5 uA in the stack} 780 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 500 0 0 {name=MREP
 l=1u
 w=5u
@@ -191,14 +191,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 470 0 1 {name=l51 sig_type=std_logic lab=VCMI}
-C {devices/lab_pin.sym} 1120 500 0 0 {name=l52 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 1160 470 0 1 {name=l51 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 1120 500 0 0 {name=l52 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 1160 530 0 1 {name=l53 sig_type=std_logic lab=RV}
 C {devices/lab_pin.sym} 1160 500 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {input pair replica, same current density} 1200 540 0 0 0.2 0.2 {}
+T {input pair replica, same current density; VR is the design value of VCMI} 1200 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 500 0 0 {name=RV
 w=0.5u
-l=56u
+l=95u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -207,7 +207,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1560 470 0 1 {name=l55 sig_type=std_logic lab=RV}
 C {devices/lab_pin.sym} 1560 530 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {tail headroom, about 0.15 V} 1620 540 0 0 0.2 0.2 {}
+T {tail headroom, about 0.2 V, so that the OTA tail stays in saturation at ss, 1.08 V, 85 C} 1620 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1980 500 0 0 {name=CV1
 model=cap_cmim
 w=26u
@@ -435,6 +435,150 @@ C {devices/lab_pin.sym} 1960 1100 0 0 {name=l120 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 2000 1130 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2000 1100 0 1 {name=l122 sig_type=std_logic lab=VSS}
 T {POR buffer} 2040 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1300 0 0 {name=MF
+l=0.5u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1270 0 1 {name=l123 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l124 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 320 1330 0 1 {name=l125 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 320 1300 0 1 {name=l126 sig_type=std_logic lab=VSS}
+T {follower replica at the density of MFT} 360 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1300 0 0 {name=MFH
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 1330 0 1 {name=l127 sig_type=std_logic lab=VD}
+C {devices/lab_pin.sym} 700 1300 0 0 {name=l128 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 740 1270 0 1 {name=l129 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 1300 0 1 {name=l130 sig_type=std_logic lab=VDD}
+T {follower drain switch, stops its leakage in standby} 780 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1300 0 0 {name=MFT
+l=0.5u
+w=40u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 1270 0 1 {name=l131 sig_type=std_logic lab=VD}
+C {devices/lab_pin.sym} 1120 1300 0 0 {name=l132 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1160 1330 0 1 {name=l133 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 1160 1300 0 1 {name=l134 sig_type=std_logic lab=VSS}
+T {VCMI source follower, about 20 uA, so that a pair swap cannot move VCMI for long} 1200 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=MFK
+l=2u
+w=34.2u
+ng=6
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 1270 0 1 {name=l135 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 1540 1300 0 0 {name=l136 sig_type=std_logic lab=KD}
+C {devices/lab_pin.sym} 1580 1330 0 1 {name=l137 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 1300 0 1 {name=l138 sig_type=std_logic lab=VSS}
+T {follower sink, 6 x MKD} 1620 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1300 0 0 {name=MKP
+l=1u
+w=4.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2000 1330 0 1 {name=l139 sig_type=std_logic lab=KD}
+C {devices/lab_pin.sym} 1960 1300 0 0 {name=l140 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 2000 1270 0 1 {name=l141 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2000 1300 0 1 {name=l142 sig_type=std_logic lab=VDD}
+T {sink reference feed, 1.15 x core current} 2040 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=MKN
+l=2u
+w=9u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 1270 0 1 {name=l143 sig_type=std_logic lab=KD}
+C {devices/lab_pin.sym} 2380 1300 0 0 {name=l144 sig_type=std_logic lab=W}
+C {devices/lab_pin.sym} 2420 1330 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 1300 0 1 {name=l146 sig_type=std_logic lab=VSS}
+T {subtracts as for IOTA, leaves about 2.5 uA} 2460 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=MKD
+l=2u
+w=5.7u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1470 0 1 {name=l147 sig_type=std_logic lab=KD}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l148 sig_type=std_logic lab=KD}
+C {devices/lab_pin.sym} 320 1530 0 1 {name=l149 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 1500 0 1 {name=l150 sig_type=std_logic lab=VSS}
+T {sink reference diode} 360 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 1500 0 0 {name=CV5
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 1470 0 1 {name=l151 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 720 1530 0 1 {name=l152 sig_type=std_logic lab=VSS}
+T {VCMI decoupling} 780 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 1500 0 0 {name=CV6
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1470 0 1 {name=l153 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 1140 1530 0 1 {name=l154 sig_type=std_logic lab=VSS}
+T {VCMI decoupling} 1200 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1500 0 0 {name=CVG
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1560 1470 0 1 {name=l155 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1560 1530 0 1 {name=l156 sig_type=std_logic lab=VSS}
+T {holds the follower gate} 1620 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1500 0 0 {name=MOFF5
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2000 1470 0 1 {name=l157 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1960 1500 0 0 {name=l158 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 2000 1530 0 1 {name=l159 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2000 1500 0 1 {name=l160 sig_type=std_logic lab=VSS}
+T {off clamp} 2040 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=MOFF6
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 1470 0 1 {name=l161 sig_type=std_logic lab=KD}
+C {devices/lab_pin.sym} 2380 1500 0 0 {name=l162 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 2420 1530 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 1500 0 1 {name=l164 sig_type=std_logic lab=VSS}
+T {off clamp} 2460 1540 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -180 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -160 0 0 {name=p3 lab=EN}

@@ -45,8 +45,8 @@ C {devices/lab_pin.sym} 1160 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {tail, 18 x MB0 = 180 uA} 1200 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 100 0 0 {name=MPS1
 l=1u
-w=128u
-ng=16
+w=192u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -55,11 +55,11 @@ C {devices/lab_pin.sym} 1580 70 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1540 100 0 0 {name=l14 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1580 130 0 1 {name=l15 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 1580 100 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {fold source, 16 x MB2 = 160 uA} 1620 140 0 0 0.2 0.2 {}
+T {fold source, 12 x MB2, about 140 uA; wide so that it keeps its gain with 0.17 V across it} 1620 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 100 0 0 {name=MPS2
 l=1u
-w=128u
-ng=16
+w=192u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -71,8 +71,8 @@ C {devices/lab_pin.sym} 2000 100 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {fold source} 2040 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=MPC1
 l=0.3u
-w=48u
-ng=8
+w=96u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -81,11 +81,11 @@ C {devices/lab_pin.sym} 2420 70 0 1 {name=l21 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 2380 100 0 0 {name=l22 sig_type=std_logic lab=GPN}
 C {devices/lab_pin.sym} 2420 130 0 1 {name=l23 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 2420 100 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {PMOS cascode, boosted, short L for a light booster load} 2460 140 0 0 0.2 0.2 {}
+T {PMOS cascode, boosted; wide for 0.15 V of saturation at 0.75 V out, short L for a light booster load} 2460 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MPC2
 l=0.3u
-w=48u
-ng=8
+w=96u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} 320 300 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {PMOS cascode} 360 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=MNC1
 l=0.5u
-w=48u
-ng=6
+w=64u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -107,11 +107,11 @@ C {devices/lab_pin.sym} 740 270 0 1 {name=l29 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l30 sig_type=std_logic lab=GNN}
 C {devices/lab_pin.sym} 740 330 0 1 {name=l31 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 740 300 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {NMOS cascode, boosted} 780 340 0 0 0.2 0.2 {}
+T {NMOS cascode, boosted; 0.18 V at 0.35 V out} 780 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 300 0 0 {name=MNC2
 l=0.5u
-w=48u
-ng=6
+w=64u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -122,9 +122,9 @@ C {devices/lab_pin.sym} 1160 330 0 1 {name=l35 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1160 300 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {NMOS cascode} 1200 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 300 0 0 {name=MNS1
-l=2u
-w=100u
-ng=10
+l=1u
+w=75u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -133,11 +133,11 @@ C {devices/lab_pin.sym} 1580 270 0 1 {name=l37 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 1540 300 0 0 {name=l38 sig_type=std_logic lab=CTRL}
 C {devices/lab_pin.sym} 1580 330 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 300 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {CMFB-driven sink, wide enough that CTRL settles near the IOTA diode voltage} 1620 340 0 0 0.2 0.2 {}
+T {CMFB-driven sink, about 50 uA at the density of MSR; short L keeps CTRL light for a fast CM loop} 1620 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 300 0 0 {name=MNS2
-l=2u
-w=100u
-ng=10
+l=1u
+w=75u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 740 500 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {stacks MB1 in standby, where VBP sits at VDD} 780 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 500 0 0 {name=MB2
 l=1u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -198,10 +198,10 @@ C {devices/lab_pin.sym} 1160 470 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 500 0 0 {name=l58 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1160 530 0 1 {name=l59 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1160 500 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {VBP diode} 1200 540 0 0 0.2 0.2 {}
+T {VBP diode, 16u so that the fold sources mirror at a low density} 1200 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 500 0 0 {name=MB3
 l=1u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -223,7 +223,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1980 470 0 1 {name=l65 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 1980 530 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {14.6 kohm, 0.16 V for the sink drains, kept low because it rises with temperature} 2040 540 0 0 0.2 0.2 {}
+T {14.6 kohm, 0.16 V for the sink drains, leaves 0.19 V for the NMOS cascode at 0.35 V out} 2040 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MB5
 l=2u
 w=11.4u
@@ -265,7 +265,7 @@ C {devices/lab_pin.sym} 740 700 0 1 {name=l78 sig_type=std_logic lab=VDD}
 T {booster cascode replica} 780 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1140 700 0 0 {name=RP
 w=0.5u
-l=34.6u
+l=29.4u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -274,10 +274,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1140 670 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1140 730 0 1 {name=l80 sig_type=std_logic lab=XP}
-T {18 kohm, VDD - 0.18 V for the fold drains} 1200 740 0 0 0.2 0.2 {}
+T {15 kohm, VDD - 0.17 V for the fold drains, leaves 0.16 V for the PMOS cascode at 0.75 V out} 1200 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 700 0 0 {name=MAT1
 l=1u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -311,7 +311,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 670 0 1 {name=l89 sig_type=std_logic lab=AT1}
 C {devices/lab_pin.sym} 2380 700 0 0 {name=l90 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 2420 730 0 1 {name=l91 sig_type=std_logic lab=GNN}
+C {devices/lab_pin.sym} 2420 730 0 1 {name=l91 sig_type=std_logic lab=BNN}
 C {devices/lab_pin.sym} 2420 700 0 1 {name=l92 sig_type=std_logic lab=VDD}
 T {booster pair, senses the sink drain} 2460 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=MAM1
@@ -326,7 +326,7 @@ C {devices/lab_pin.sym} 320 870 0 1 {name=l93 sig_type=std_logic lab=AD1}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l94 sig_type=std_logic lab=AD1}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {booster mirror} 360 940 0 0 0.2 0.2 {}
+T {booster mirror, L = 1u keeps its pole well above the booster crossing} 360 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=MAO1
 l=1u
 w=2u
@@ -335,14 +335,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 870 0 1 {name=l97 sig_type=std_logic lab=GNN}
+C {devices/lab_pin.sym} 740 870 0 1 {name=l97 sig_type=std_logic lab=BNN}
 C {devices/lab_pin.sym} 700 900 0 0 {name=l98 sig_type=std_logic lab=AD1}
 C {devices/lab_pin.sym} 740 930 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 900 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {booster mirror} 780 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 900 0 0 {name=MAT2
 l=1u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -376,7 +376,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2000 870 0 1 {name=l109 sig_type=std_logic lab=AT2}
 C {devices/lab_pin.sym} 1960 900 0 0 {name=l110 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 2000 930 0 1 {name=l111 sig_type=std_logic lab=GNP}
+C {devices/lab_pin.sym} 2000 930 0 1 {name=l111 sig_type=std_logic lab=BNP}
 C {devices/lab_pin.sym} 2000 900 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {booster pair, senses the sink drain} 2040 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=MAM2
@@ -400,7 +400,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 1070 0 1 {name=l117 sig_type=std_logic lab=GNP}
+C {devices/lab_pin.sym} 320 1070 0 1 {name=l117 sig_type=std_logic lab=BNP}
 C {devices/lab_pin.sym} 280 1100 0 0 {name=l118 sig_type=std_logic lab=AD2}
 C {devices/lab_pin.sym} 320 1130 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 1100 0 1 {name=l120 sig_type=std_logic lab=VSS}
@@ -446,7 +446,7 @@ C {devices/lab_pin.sym} 1580 1100 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {booster pair, senses the fold node} 1620 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1100 0 0 {name=MBF1
 l=1u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -459,7 +459,7 @@ C {devices/lab_pin.sym} 2000 1100 0 1 {name=l136 sig_type=std_logic lab=VDD}
 T {booster fold 10 uA} 2040 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1100 0 0 {name=MBG1
 l=1u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -493,7 +493,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 740 1270 0 1 {name=l145 sig_type=std_logic lab=BS1}
 C {devices/lab_pin.sym} 700 1300 0 0 {name=l146 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 740 1330 0 1 {name=l147 sig_type=std_logic lab=GPN}
+C {devices/lab_pin.sym} 740 1330 0 1 {name=l147 sig_type=std_logic lab=BPN}
 C {devices/lab_pin.sym} 740 1300 0 1 {name=l148 sig_type=std_logic lab=VDD}
 T {booster cascode} 780 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1300 0 0 {name=MBM1
@@ -517,7 +517,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 1270 0 1 {name=l153 sig_type=std_logic lab=GPN}
+C {devices/lab_pin.sym} 1580 1270 0 1 {name=l153 sig_type=std_logic lab=BPN}
 C {devices/lab_pin.sym} 1540 1300 0 0 {name=l154 sig_type=std_logic lab=BY1}
 C {devices/lab_pin.sym} 1580 1330 0 1 {name=l155 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 1300 0 1 {name=l156 sig_type=std_logic lab=VSS}
@@ -563,7 +563,7 @@ C {devices/lab_pin.sym} 320 1500 0 1 {name=l168 sig_type=std_logic lab=VSS}
 T {booster pair, senses the fold node} 360 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1500 0 0 {name=MBF2
 l=1u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -576,7 +576,7 @@ C {devices/lab_pin.sym} 740 1500 0 1 {name=l172 sig_type=std_logic lab=VDD}
 T {booster fold 10 uA} 780 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1500 0 0 {name=MBG2
 l=1u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -610,7 +610,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2000 1470 0 1 {name=l181 sig_type=std_logic lab=BS2}
 C {devices/lab_pin.sym} 1960 1500 0 0 {name=l182 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 2000 1530 0 1 {name=l183 sig_type=std_logic lab=GPP}
+C {devices/lab_pin.sym} 2000 1530 0 1 {name=l183 sig_type=std_logic lab=BPP}
 C {devices/lab_pin.sym} 2000 1500 0 1 {name=l184 sig_type=std_logic lab=VDD}
 T {booster cascode} 2040 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=MBM2
@@ -634,7 +634,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 1670 0 1 {name=l189 sig_type=std_logic lab=GPP}
+C {devices/lab_pin.sym} 320 1670 0 1 {name=l189 sig_type=std_logic lab=BPP}
 C {devices/lab_pin.sym} 280 1700 0 0 {name=l190 sig_type=std_logic lab=BY2}
 C {devices/lab_pin.sym} 320 1730 0 1 {name=l191 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 1700 0 1 {name=l192 sig_type=std_logic lab=VSS}
@@ -645,7 +645,7 @@ w=8u
 l=8u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1670 0 1 {name=l193 sig_type=std_logic lab=GNN}
+C {devices/lab_pin.sym} 720 1670 0 1 {name=l193 sig_type=std_logic lab=BNN}
 C {devices/lab_pin.sym} 720 1730 0 1 {name=l194 sig_type=std_logic lab=VSS}
 T {NMOS booster compensation} 780 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 1700 0 0 {name=CBN2
@@ -654,7 +654,7 @@ w=8u
 l=8u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 1670 0 1 {name=l195 sig_type=std_logic lab=GNP}
+C {devices/lab_pin.sym} 1140 1670 0 1 {name=l195 sig_type=std_logic lab=BNP}
 C {devices/lab_pin.sym} 1140 1730 0 1 {name=l196 sig_type=std_logic lab=VSS}
 T {NMOS booster compensation} 1200 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 1700 0 0 {name=CBP1
@@ -664,7 +664,7 @@ l=8u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 1670 0 1 {name=l197 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1560 1730 0 1 {name=l198 sig_type=std_logic lab=GPN}
+C {devices/lab_pin.sym} 1560 1730 0 1 {name=l198 sig_type=std_logic lab=BPN}
 T {PMOS booster compensation} 1620 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1980 1700 0 0 {name=CBP2
 model=cap_cmim
@@ -673,7 +673,7 @@ l=8u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 1670 0 1 {name=l199 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 1730 0 1 {name=l200 sig_type=std_logic lab=GPP}
+C {devices/lab_pin.sym} 1980 1730 0 1 {name=l200 sig_type=std_logic lab=BPP}
 T {PMOS booster compensation} 2040 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 1700 0 0 {name=CC1
 model=cap_cmim
@@ -747,9 +747,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 1870 0 1 {name=l217 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 2380 1900 0 0 {name=l218 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 2420 1930 0 1 {name=l219 sig_type=std_logic lab=IOTA}
+C {devices/lab_pin.sym} 2420 1930 0 1 {name=l219 sig_type=std_logic lab=SREF}
 C {devices/lab_pin.sym} 2420 1900 0 1 {name=l220 sig_type=std_logic lab=VSS}
-T {CMFB switch} 2460 1940 0 0 0.2 0.2 {}
+T {CMFB switch, refreshes to SREF, the sink replica} 2460 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2100 0 0 {name=MSP1
 l=0.13u
 w=4u
@@ -760,7 +760,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 2070 0 1 {name=l221 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 280 2100 0 0 {name=l222 sig_type=std_logic lab=P1_B}
-C {devices/lab_pin.sym} 320 2130 0 1 {name=l223 sig_type=std_logic lab=IOTA}
+C {devices/lab_pin.sym} 320 2130 0 1 {name=l223 sig_type=std_logic lab=SREF}
 C {devices/lab_pin.sym} 320 2100 0 1 {name=l224 sig_type=std_logic lab=VDD}
 T {CMFB switch} 360 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2100 0 0 {name=MSN2
@@ -799,7 +799,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1580 2070 0 1 {name=l233 sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 1540 2100 0 0 {name=l234 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 1580 2130 0 1 {name=l235 sig_type=std_logic lab=IOTA}
+C {devices/lab_pin.sym} 1580 2130 0 1 {name=l235 sig_type=std_logic lab=SREF}
 C {devices/lab_pin.sym} 1580 2100 0 1 {name=l236 sig_type=std_logic lab=VSS}
 T {CMFB switch} 1620 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 2100 0 0 {name=MSP3
@@ -812,7 +812,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2000 2070 0 1 {name=l237 sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 1960 2100 0 0 {name=l238 sig_type=std_logic lab=P1_B}
-C {devices/lab_pin.sym} 2000 2130 0 1 {name=l239 sig_type=std_logic lab=IOTA}
+C {devices/lab_pin.sym} 2000 2130 0 1 {name=l239 sig_type=std_logic lab=SREF}
 C {devices/lab_pin.sym} 2000 2100 0 1 {name=l240 sig_type=std_logic lab=VDD}
 T {CMFB switch} 2040 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2100 0 0 {name=MSN4
@@ -1049,6 +1049,80 @@ C {devices/lab_pin.sym} 1960 2700 0 0 {name=l310 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 2000 2730 0 1 {name=l311 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2000 2700 0 1 {name=l312 sig_type=std_logic lab=VSS}
 T {off clamp} 2040 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2900 0 0 {name=MBK
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 2930 0 1 {name=l313 sig_type=std_logic lab=SREF}
+C {devices/lab_pin.sym} 280 2900 0 0 {name=l314 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 320 2870 0 1 {name=l315 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 2900 0 1 {name=l316 sig_type=std_logic lab=VDD}
+T {sink reference current, as MB3} 360 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2900 0 0 {name=MSR
+l=1u
+w=17.7u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 2870 0 1 {name=l317 sig_type=std_logic lab=SREF}
+C {devices/lab_pin.sym} 700 2900 0 0 {name=l318 sig_type=std_logic lab=SREF}
+C {devices/lab_pin.sym} 740 2930 0 1 {name=l319 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 2900 0 1 {name=l320 sig_type=std_logic lab=VSS}
+T {sink replica at the sink current density, sets CTRL through the CMFB} 780 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1140 2900 0 0 {name=RGN1
+w=0.5u
+l=0.5u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1140 2870 0 1 {name=l321 sig_type=std_logic lab=BNN}
+C {devices/lab_pin.sym} 1140 2930 0 1 {name=l322 sig_type=std_logic lab=GNN}
+T {0.4 kohm between booster and cascode gate, where the loop bench breaks the booster loop} 1200 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 2900 0 0 {name=RGN2
+w=0.5u
+l=0.5u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1560 2870 0 1 {name=l323 sig_type=std_logic lab=BNP}
+C {devices/lab_pin.sym} 1560 2930 0 1 {name=l324 sig_type=std_logic lab=GNP}
+T {booster loop break} 1620 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1980 2900 0 0 {name=RGP1
+w=0.5u
+l=0.5u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1980 2870 0 1 {name=l325 sig_type=std_logic lab=BPN}
+C {devices/lab_pin.sym} 1980 2930 0 1 {name=l326 sig_type=std_logic lab=GPN}
+T {booster loop break} 2040 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 2900 0 0 {name=RGP2
+w=0.5u
+l=0.5u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 2400 2870 0 1 {name=l327 sig_type=std_logic lab=BPP}
+C {devices/lab_pin.sym} 2400 2930 0 1 {name=l328 sig_type=std_logic lab=GPP}
+T {booster loop break} 2460 2940 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -180 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -160 0 0 {name=p3 lab=INP}

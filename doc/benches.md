@@ -8,15 +8,16 @@ outputs with 20 fF.
 | Bench | Rows | Circuit | Stimulus and measurement |
 |---|---|---|---|
 | converter | dc_codes_typical, dc_codes, overload_recovery | whole IP, logic by d_cosim | one wake-up, 16 DC inputs at -0.3700 + k x 0.04933 V, then +0.45 V, 0 V, -0.45 V, 0 V; `measure/converter.py` pairs the nth VALID with the nth TRACK pulse and fits a line through the end codes |
-| wakeup | wakeup, wakeup_stretch | whole IP, logic by d_cosim | EN edge with VIN at +0.2963 V; `measure/wakeup.py` finds the first code after which every code stays within 2 LSB of the settled one |
-| residue | residue_error | MDAC core with bias, ladder, comparators and phasegen, modes from the bench | output steps from -0.4 V to +0.4 V and back in amplify, read 45 ns after the feedback pair closes |
-| loop | ota_phase_margin, cm_phase_margin | MDAC core held in transfer, amplify, C9, decision slot and wake hold | Tian's method at the OTA outputs, differential and common-mode injection; the worst margin of each loop |
+| wakeup | wakeup, wakeup_stretch, vcmi_settle | whole IP, logic by d_cosim | EN edge with VIN at +0.2963 V; `measure/wakeup.py` finds the first code after which every code stays within 2 LSB of the settled one; VCMI at the first TRACK falling edge against the last |
+| residue | residue_error, vcmi_step, sum_cm | MDAC core with bias, ladder, comparators and phasegen, modes from the bench, and an unloaded copy of the bias | output steps from -0.4 V to +0.4 V and back in amplify, read 45 ns after the feedback pair closes; VCMI peak to peak within each of C0 to C5; summing-node common mode against the unloaded VCMI 45 ns into each amplify phase |
+| loop | ota_phase_margin, cm_phase_margin, booster_phase_margin | MDAC core held in transfer, amplify, C9, decision slot and wake hold | Tian's method at the OTA outputs, differential and common-mode injection, and at each of the four booster outputs through the rppd in front of its cascode gate; the worst margin of each kind |
+| ota | ota_gain_fs | OTA with bias and the MDAC switch loads, states held by the bench | DC gain at 0 and at +-0.4 V differential output (the DAC plates follow the sign, as they do in the converter), GBW, margins, a full-scale step and the supply current |
 | standby | standby_current | whole IP, logic as kit gates, EN low, CLK running | supply and reference currents averaged over 1 us |
 | power | power | whole IP, logic as kit gates | power of every source over two conversions after wake-up |
 | startup | bias_startup | bias loaded by the OTA | supply ramp with EN high, then EN low and high; worst time to 1% of the final bias current |
 | logic | logic_bench, logic_reset | RTL in Verilator and Icarus | self-checking bench against `model/correction.py`, and the reset test |
 
-Block benches (`switch_ron`, `ota`, `ota_cmfb`, `comparator`, `ladder`, `phasegen`, `logic_standby`) are
+Block benches (`switch_ron`, `ota_cmfb`, `comparator`, `ladder`, `phasegen`, `logic_standby`) are
 run while designing and carry no row.
 
 ## CPU time

@@ -145,3 +145,39 @@ Symptom: in the same run, the 0 V code after +0.45 V read 13.5 LSB high at tt_27
 Cause: open. The summing nodes are reset in every gap, so the charge left is elsewhere (the dummy or the tracking pair after clipping, or the OTA still recovering from its rail when C0 starts). This is attempt 1.
 
 Fix: none yet; the row stays in signoff/pending.
+
+## OTA gain lost at full-scale output (ota, V2)
+
+Symptom: `signoff sim benches/crossings.toml ota --corner ss_85C_1v08_bcs` read a0_db 71.0 and 62.1 dB at -0.4 V differential output, and `signoff sim signoff/ascycle.toml ota --corner ff_85C_1v32` read 68.2 dB there, against 74 dB. At ss_0C_1v08 the bench still read 74.9 dB.
+
+Cause: an operating point at +0.4 V output (OUTP = 0.75 V) at ss_85C_1v08_bcs showed the PMOS cascode with 0.14 V across it against a saturation voltage of 0.18 V (gm/gds 5.7), the fold source in triode (0.19 V against 0.22 V) and the sinks at their edge. The mirrors from IOTA carry about 20% more than their width ratio because their drains sit higher than the diode's, so the fold sources ran at 188 uA and the output branches at 90 uA at tt_27C_1v20 instead of the intended 160 and 70 uA. The bench also put the DAC plates at D = +1 for both signs; at -0.4 V output that state cannot occur, and the off CSO switch then forward-biased its well by 0.4 V into OUTP, which cost the -0.4 V point up to 5 dB at the hot corners.
+
+Fix: output branches at about 50 uA (fold sources 12 x a 16 um VBP diode), fold sources 192u/1u, PMOS cascodes 96u/0.3u, NMOS cascodes 64u/0.5u, sinks 75u/1u with their own density replica (MSR) as the CMFB reference, and the fold drains at VDD - 0.17 V. The -0.4 V point of the bench now uses D = -1. a0_fs_db now reads 81.8 (tt_27C_1v20), 82.3 (ss_0C_1v08), 78.0 (ff_85C_1v32) and 75.9 dB (ss_85C_1v08_bcs), with the OTA at 397 uA at tt_27C_1v20 in the ota bench (458 uA before).
+
+## Residue error: summing nodes not at rest when the new pair connects (residue)
+
+Symptom: `signoff sim signoff/ascycle.toml residue --corner ss_0C_1v08` read 2.48 mV, the same at 45 and 90 ns, which V2 had put down to gain lost at full swing. The OTA input held only 0.05 mV differential at 0.4 V output in that run (about 78 dB of gain), so finite gain explained about 0.15 mV of it.
+
+Cause: the differential charge on the new feedback pair changed by about 1.1 fC when it connected. In the slot the comparator strobe and the CMFB refresh kick the output, and pair B was still 7 mV differential at its summing nodes when it let go. RST is high for about 0.5 ns, which took that only to 3.6 mV, and pair A then took the charge of the summing-node capacitance. A scratch copy of the deck with an ideal 100 ohm switch from each summing node to VCMI for 1.3 ns in each gap (a diagnostic, not a design) read 0.78 mV at the same corner.
+
+Fix: the OTA and VCMI work below brought the figure to 0.87 mV (tt_27C_1v20), 1.15 mV (ss_0C_1v08) and 0.38 mV (ff_85C_1v32). The rest needs a summing-node reset that clears the gap, which is changed in another worktree. The row stays open in signoff/pending.
+
+## VCMI moved by the pair swaps (bias, residue, V4)
+
+Symptom: the residue bench, which now prints vcmi_step_mv (VCMI peak to peak within each of C0 to C5) and sum_cm_error_mv (summing-node common mode against an unloaded copy of the bias, 45 ns into each amplify phase), read 32.4, 29.1 and 25.1 mV of VCMI step and 26.8, 39.3 and 19.6 mV of common-mode error at tt_27C_1v20, ss_0C_1v08 and ff_85C_1v32. The OTA tail had 96 mV across it at ss_0C_1v08.
+
+Cause: VCMI came from a 5 uA diode and resistor behind 4 pF, so every returning pair pumped it down and it recovered over several cycles.
+
+Attempt 1: an NMOS source follower at about 19 uA, biased from a replica stack (follower replica on the input-pair replica), 6 pF on VCMI, and the tail headroom resistor RV from 56 to 95 um, with the OTA above. The follower holds VCMI at the end of every cycle within 0.6 mV of the unloaded copy, and the tail now has 162 mV or more at 45 ns. The rows read vcmi_step 23.3, 25.4 and 18.6 mV and sum_cm 25.5, 39.9 and 20.4 mV at tt_27C_1v20, ss_0C_1v08 and ff_85C_1v32. Per cycle at ss_0C_1v08, the steps come from C0 and from the full-scale steps in C2 and C4. In C0, pair B leaves the wake hold with its top plates 122 mV below VCMI, because no reset reaches them while B is held, and dumps that into VCMI. In C2 and C4, one output slews on the sink current while the other has the whole fold current, so the output common mode moves by about 100 mV, and the tracking pair couples it into VCMI.
+
+Attempt 2: twice the follower current and 8 pF on VCMI (scratch run at ss_0C_1v08) read vcmi_step 17.9 mV and sum_cm 40.9 mV.
+
+Attempt 3: CMFB sense and refresh capacitors of 384 and 600 fF, which raised the common-mode loop crossing from about 11 to 44 MHz (scratch run at ss_0C_1v08), read vcmi_step 25.1 mV and sum_cm 25.3 mV, but the larger refresh kick in the slot raised the residue error to 4.0 mV, so it was not kept.
+
+The design keeps attempt 1. Both rows stay open in signoff/pending. What is left needs the wake hold to reset pair B's top plates before C0 and the output common mode held during full-scale slewing.
+
+## Booster loops not shown stable (ota, loop, V12)
+
+Symptom: the loop bench broke only the main differential and common-mode loops.
+
+Fix: each booster now drives its cascode gate through a 0.4 kohm rppd (RGN1, RGN2, RGP1, RGP2). The loop bench injects the series voltage as its Norton pair of currents across that resistor and the shunt current at the gate, and reads the resistor's value from its own copy at the corner. With the booster mirrors at L = 2 um the NMOS boosters read 58.9 deg in the slot state at ss_0C_1v08; at L = 1 um the worst booster margin reads 61.7 (tt_27C_1v20), 63.2 (ss_0C_1v08), 63.1 (ff_85C_1v32) and 62.8 deg (ss_85C_1v08_bcs), with crossings of 49 to 63 MHz.
