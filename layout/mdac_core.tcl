@@ -264,7 +264,7 @@ proc mos_cell {model w l nf} {
     set key "$model $w $l $nf"
     if {[info exists mos_cache($key)]} {return $mos_cache($key)}
     set vias [expr {$nf > 1 ? {viasrc -30 viadrn +30} : {viasrc 100 viadrn 100}}]
-    set cell [magic::gencell_makecell sg13g2::$model w [expr {$w / $nf}] l $l nf $nf \
+    set cell [magic::gencell_makecell sg13g2::$model w [expr {double($w) / $nf}] l $l nf $nf \
         topc 1 botc 0 viagate 0 conn_gates 1 {*}$vias]
     load $cell
     save $cell
@@ -385,6 +385,15 @@ proc row_items {names} {
     return $items
 }
 
+# The odd strips' wire rises over the first even strip right of the gate via: the even strips have
+# their landing pads low, so nothing there meets the wire at the height of the odd strips' pads.
+proc odd_wire_x {strips side} {
+    foreach x $strips j [lsearch -all $strips *] {
+        if {$j % 2 == 0 && $side * $x > 0.45} {return $x}
+    }
+    return [expr {$side * 0.6}]
+}
+
 proc row_width {kind items} {
     set space [dict get {n 1.0 p 1.0 r 2.0 c 2.5} $kind]
     set width [expr {-$space}]
@@ -428,7 +437,7 @@ proc ota_row {kind items y0} {
                     }
                     via 1 $xc [expr {$gy + 0.12}]
                     lappend wires [list $gate $xc [expr {$gy + 0.12}] m2]
-                    lappend wires [list $odd [expr {$xc + 0.6}] [expr {$yc + [dict get $g bar1]}] m2]
+                    lappend wires [list $odd [expr {$xc + [odd_wire_x $strips 1]}] [expr {$yc + [dict get $g bar1]}] m2]
                     set x [expr {$xc - 0.6}]
                     via 2 $x [expr {$yc + [dict get $g bar0]}]
                     vline m3 $x [expr {$yc + [dict get $g bar0]}] [expr {$dtop + 0.5}] 0.3
