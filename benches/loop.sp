@@ -209,10 +209,15 @@ foreach state 1 2 3 4 5
     let tl = -1/(1-1/(2*({$voltage_run}.ix*vy-{$voltage_run}.vx*iy)+{$voltage_run}.vx+iy))
     let tdb = db(tl)
     let tph = 180*cph(tl)/pi
+    let crossing = 0
     meas ac crossing when tdb=0
     meas ac phase find tph when tdb=0
     let wrapped = phase-360*floor((phase+180)/360)
     let margin = 180+wrapped
+    * a loop that never crosses 0 dB gets no margin
+    if crossing = 0
+      let margin = 0
+    end
     let crossing_mhz = crossing/1e6
     let lowgain = tdb[0]
     echo "booster_{$booster}_margin_{$label}_deg = $&margin"
