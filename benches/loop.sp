@@ -87,7 +87,15 @@ lsump dcn xcore.sump 1e9
 bcm srv 0 v=max(0.05,min(1.0,v(iota)+20*((v(outp)+v(outn))/2-v(vcm))))
 lcm srv xcore.xota.ctrl 1e9
 
+* n-well of the output switches, which Magic does not extract: per side four sw2 wells of
+* 12.8 x 3.195 um and one unit well of 6.4 x 3.195 um, each over nBuLay
+xwellp1 outp 0 ddnwpsub w=12.8u l=3.195u mf=4
+xwellp2 outp 0 ddnwpsub w=6.4u l=3.195u
+xwelln1 outn 0 ddnwpsub w=12.8u l=3.195u mf=4
+xwelln2 outn 0 ddnwpsub w=6.4u l=3.195u
+
 .csparam vddval={vdd}
+
 .control
 set num_threads=1
 option rshunt=1e12

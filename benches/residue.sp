@@ -43,6 +43,13 @@ xiotaref iotaref iotaref 0 0 sg13_lv_nmos w=11.4u l=2u
 
 .option reltol=1e-4 klu
 
+* n-well of the output switches, which Magic does not extract: per side four sw2 wells of
+* 12.8 x 3.195 um and one unit well of 6.4 x 3.195 um, each over nBuLay
+xwellp1 outp 0 ddnwpsub w=12.8u l=3.195u mf=4
+xwellp2 outp 0 ddnwpsub w=6.4u l=3.195u
+xwelln1 outn 0 ddnwpsub w=12.8u l=3.195u mf=4
+xwelln2 outn 0 ddnwpsub w=6.4u l=3.195u
+
 * Each step is read 45 ns after the new feedback pair closes, against 2 x 0 V - D x (VREFP - VREFN) at the pins.
 .control
 set num_threads=1
