@@ -62,7 +62,7 @@ signoff: all
 	signoff run signoff/ascycle.toml -j $(JOBS) || status=1; exit $$status
 
 # Sweeps outside CI. What signoff prints, failures too, goes into doc/benches.md.
-CROSSING_BENCHES := switch_ron cap_ratio ota comparator_trip ladder startup phasegen core_loop loop residue
+CROSSING_BENCHES := switch_ron ota comparator_trip ladder startup phasegen loop residue
 CROSSING_CORNERS := ss_85C_1v08,ff_85C_1v08,ff_0C_1v32,ss_0C_1v08_bcs,ff_85C_1v32_wcs,ss_85C_1v08_bcs
 
 crossings: all

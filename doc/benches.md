@@ -53,3 +53,9 @@ crossings (fast and hot at low supply, passives against transistors) are still t
 | ladder | vth3 0.5034 V, vth5 0.5994 V | |
 | phasegen | slot_ns 9.288, gap_ns 2.346 (largest 2.48) | gap over the 2 ns target |
 | startup | startup_us 0.174, iota_ua 9.56 | also at ff, 1.08 V, 85 C: 0.185 us |
+
+<!-- crossings begin -->
+<!-- crossings end -->
+
+<!-- duty begin -->
+<!-- duty end -->
