@@ -163,7 +163,7 @@ V10 belong to the model and schematic work that follows and stay open here.
      - The schematics have no wires.
      - Moderate
      - Open: the analog leaves are redrawn with the model work that follows.
-     - Listed in signoff/pending.
+     - Listed in signoff/pending (schematics-drawn).
    * - V7
      - Every switch had its own n-well on terminal A, four of them on each summing node.
      - Moderate
@@ -186,7 +186,7 @@ V10 belong to the model and schematic work that follows and stay open here.
      - Serious
      - Open for the model work: the ratio is measured by a charge-transfer run. The cap_ratio bench is that
        run; its ratios change with the mismatch seed (doc/benches.md).
-     - Listed in signoff/pending.
+     - Listed in signoff/pending (model-benches).
    * - V11
      - The repairs' own figures were judged by nothing.
      - Serious
@@ -214,7 +214,8 @@ Noise budget and the transfer cycle
 The budget is worked at ff_85C_1v32 with bcs capacitors, where kT is largest and the capacitors are
 smallest, for a -1 dBFS sine (0.252 V rms differential). ngspice has no periodic noise analysis and its
 devices are silent in transient, so the amplifier terms are estimates from .noise of the held transfer and
-amplify states (`signoff sim signoff/ascycle.toml noise --corner ff_85C_1v32`), integrated from 1 kHz to
+amplify states (`signoff sim signoff/ascycle.toml noise --corner ff_85C_1v32` on commit f78285b, extracted core: 201.8 uV in
+transfer and 323.6 uV in amplify), integrated from 1 kHz to
 10 GHz at the differential output. Every sampling event on a pair of 0.90 pF per side (the cap_ratio bench
 reads Cf = 450 fF at that corner) adds 2kT/C, 105 uV differential.
 
@@ -226,14 +227,23 @@ reads Cf = 450 fF at that corner) adds 2kT/C, 105 uV differential.
    * - input sampling on pair A, 2kT/C
      - 105
    * - OTA and switches in the transfer (C0), noise_transfer_uv
-     - NOISE_TRANSFER
+     - 202
    * - pair B sampling the transfer output, 2kT/C
      - 105
-   * - later cycles, (noise_amplify_uv² + (2kT/C)²) / 3, halved in amplitude each cycle
-     - LATER
+   * - later cycles, (noise_amplify_uv² + (2kT/C)²) / 3, since the gain of 2 divides each cycle's term by 4 in power
+     - 196
    * - sum with the transfer
-     - SUM_WITH
+     - 318 (223 without the transfer)
    * - quantization, 1 LSB / √12
      - 226
 
-DECISION
+With quantization the noise is 390 uV, so the signal-to-noise ratio is 56.2 dB before any distortion or
+mismatch, a margin of 0.2 dB to the specification's 56 dB. That is under the 1.5 dB that the plan set, so the
+transfer cycle goes: the comparators take the first decision on VIN directly, and C0 amplifies with it.
+Without the two transfer terms the noise is 317 uV with quantization, 58.0 dB, a margin of 2.0 dB.
+
+The transfer is not removed yet. The change reaches the comparators (an input path from VIN), phasegen, the
+sequencer and the loop states, so it gets its own review first, and it is listed in signoff/pending. The OTA
+is the larger part of both the transfer and the later terms. In the first build's OTA at tt_27C_1v20 the two
+fold sources gave 40% of the transfer-state output noise, the input pair 18% and the sinks 14% (.noise
+contributions, noise bench), so the OTA's own noise is the next lever after the transfer.
