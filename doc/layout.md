@@ -28,7 +28,7 @@ spines, and in the input pair's channel they lie either side of the tail, with a
 
 ## Extracted netlist
 
-Magic writes every gate finger as a transistor of its own (848 against 141 devices), which made the loop bench
+Magic writes every gate finger as a transistor of its own (923 against 147 devices), which made the loop bench
 take minutes. `make extracted` therefore runs `signoff extract` and merges the fingers with
 `layout/merge_fingers.py`: fingers that share gate, bulk, length and diffusion nets become one device with the
 summed width, the finger count as ng, and the summed junction areas and perimeters. Every capacitor is kept.
@@ -37,12 +37,15 @@ matches the schematic and holds Magic's capacitance.
 
 | Figure | Value |
 |---|---|
-| Area | 87,389 um2 |
-| Extracted wiring | 3,725 fF |
-| Transistors, Magic's netlist | 848 |
-| Transistors, merged | 141 |
+| Area | 117,314 um2 |
+| Extracted wiring | 4,135 fF |
+| Transistors, Magic's netlist | 923 |
+| Transistors, merged | 147 |
 
-On the core_loop bench at tt_27C_1v20 (`signoff sim signoff/mdac_core.toml core_loop --corner tt_27C_1v20`,
+Area and wiring are from `signoff run signoff/mdac_core.toml` on commit f78285b, the device counts from
+`make extracted` on that commit.
+
+On the core_loop bench at tt_27C_1v20, with the first OTA (`signoff sim signoff/mdac_core.toml core_loop --corner tt_27C_1v20`,
 before the output wells were added to the bench) the merged netlist gave 83.91 deg at 38.98 MHz in 1.4 s of
 ngspice CPU, and Magic's own netlist (`-D merged=`) gave 83.69 deg at 36.42 MHz in 8.2 s. The crossing differs
 because the kit scales the outer gate fringe capacitance by 1/ng (`cfrw = 2e-16/ng` in
@@ -60,7 +63,8 @@ Magic draws under every tied well. The wells are measured from the GDS by net.
 | OUTP, OUTN (each) | four of 12.8 x 3.195 um, one of 6.4 x 3.195 um | 184.0 um2 | 147.2 um | 95.0 / 89.5 / 85.1 fF |
 | ATP, ATN, BTP, BTN, ASP, BSP (each) | one of 12.8 x 3.195 um | 40.9 um2 | 32.0 um | 20.3 / 19.1 / 18.2 fF |
 | VREFP, VREFN (each) | four of 12.8 x 3.195 um | 163.6 um2 | 128.0 um | |
-| VCMI | six of 6.4 x 3.195 um | 122.7 um2 | 115.1 um | |
+| VCMI | eight of 6.4 x 3.195 um | 163.6 um2 | 153.5 um | |
+| VCM | two of 6.4 x 3.195 um | 40.9 um2 | 38.4 um | |
 | VINP, VINN (each) | two of 6.4 x 3.195 um | 40.9 um2 | 38.4 um | |
 
 The core_loop bench carries the output wells as four lines:
