@@ -70,17 +70,18 @@ conversion takes ten cycles, and CODE with VALID appears in the second cycle of 
 | ota | xschem/ota.sch | gain-boosted folded cascode with switched-capacitor CMFB |
 | comparator | xschem/comparator.sch | StrongARM with a signal pair and a threshold pair |
 | ladder | xschem/ladder.sch | gated rppd ladder with decoupled taps at 3/8 and 5/8 |
-| bias | xschem/bias.sch | beta multiplier with start-up and power-down, VCMI replica, power-on reset |
+| bias | xschem/bias.sch | beta multiplier with start-up and power-down, VCMI from a source follower on a replica, power-on reset |
 | phasegen | xschem/phasegen.sch | clock gate, phases, decision slot, DAC select, switch drivers (kit cells) |
 | header | xschem/header.sch | switched logic supply and its enable |
-| mdac_core | spice/mdac_core.spice | OTA, capacitor array and switches (the block to be drawn) |
+| mdac_core | spice/mdac_core.spice, layout/mdac_core.tcl | OTA, capacitor array and switches, drawn in Magic (doc/layout.md) |
 | ascycle | spice/ascycle.spice | the top |
 | logic | rtl/*.sv | sequencer and correction adder; views spice/logic_cosim.spice and build/logic_gates.spice |
 
 ## Tools
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog,
-Yosys and Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff run` prints a
+The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, xschem, Magic, Verilator, Icarus Verilog,
+Yosys and Python 3 with NumPy and pytest, and the sign-off command `signoff`, which brings KLayout and Netgen
+for DRC and LVS. `signoff run` prints a
 verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
 
@@ -94,16 +95,25 @@ which installs the Python packages, builds everything from source (`make`) and r
 
     make test
 
-`make test` runs the unit tests of the measurements and the model (`python3 -m pytest -q tests`) and then
-the whole sign-off (`signoff run signoff/ascycle.toml`). One bench at one corner, while designing:
+`make` netlists the schematics, builds the logic's co-simulation library and gate netlist, draws the MDAC
+core (`make layout`) and extracts it with its fingers merged (`make extracted`). `make test` runs the unit
+tests of the measurements (`python3 -m pytest -q tests`) and then both sign-offs whole:
+`signoff run signoff/mdac_core.toml` (DRC, LVS, extraction and the core's phase margin) and
+`signoff run signoff/ascycle.toml` (every row of the converter, on the extracted core). One bench at one
+corner, while designing:
 
     signoff sim signoff/ascycle.toml converter --corner tt_27C_1v20
+
+Sweeps that are too long for CI are make targets whose output, failures too, is written into doc/benches.md:
+`make crossings` (each block's shortest bench at the crossings of the specification's ranges) and `make duty`
+(the converter at ss_0C_1v08 with CLK at 30% and 70% duty). `make layout-png` redraws doc/mdac_core_layout.png.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
-| doc/design_review.rst | the review of the plan: each failing case, its fix and the test that covers it |
+| doc/design_review.rst | the reviews of the plan and of the first build: each failing case, its fix and the test that covers it; the noise budget |
 | doc/failures.md | design failures met, with cause and fix |
-| doc/benches.md | the benches, their figures and CPU times |
+| doc/benches.md | the benches, simulation settings, mismatch runs, CPU times, crossings and duty runs |
+| doc/layout.md | the drawn MDAC core, its extraction and its wells |
 | rtl/README.md | the logic |
