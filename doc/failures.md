@@ -152,7 +152,7 @@ Symptom: `signoff sim benches/crossings.toml ota --corner ss_85C_1v08_bcs` read 
 
 Cause: an operating point at +0.4 V output (OUTP = 0.75 V) at ss_85C_1v08_bcs showed the PMOS cascode with 0.14 V across it against a saturation voltage of 0.18 V (gm/gds 5.7), the fold source in triode (0.19 V against 0.22 V) and the sinks at their edge. The mirrors from IOTA carry about 20% more than their width ratio because their drains sit higher than the diode's, so the fold sources ran at 188 uA and the output branches at 90 uA at tt_27C_1v20 instead of the intended 160 and 70 uA. The bench also put the DAC plates at D = +1 for both signs; at -0.4 V output that state cannot occur, and the off CSO switch then forward-biased its well by 0.4 V into OUTP, which cost the -0.4 V point up to 5 dB at the hot corners.
 
-Fix: output branches at about 50 uA (fold sources 12 x a 16 um VBP diode), fold sources 192u/1u, PMOS cascodes 96u/0.3u, NMOS cascodes 64u/0.5u, sinks 75u/1u with their own density replica (MSR) as the CMFB reference, and the fold drains at VDD - 0.17 V. The -0.4 V point of the bench now uses D = -1. a0_fs_db now reads 81.8 (tt_27C_1v20), 82.3 (ss_0C_1v08), 78.0 (ff_85C_1v32) and 75.9 dB (ss_85C_1v08_bcs), with the OTA at 397 uA at tt_27C_1v20 in the ota bench (458 uA before).
+Fix: output branches at about 50 uA (fold sources 12 x a 16 um VBP diode), fold sources 192u/1u, PMOS cascodes 96u/0.3u, NMOS cascodes 64u/0.5u, sinks 75u/1u with their own density replica (MSR) as the CMFB reference, and the fold drains at VDD - 0.17 V. The -0.4 V point of the bench now uses D = -1. a0_fs_db now reads 81.8 (tt_27C_1v20), 82.3 (ss_0C_1v08), 78.0 (ff_85C_1v32) and 75.9 dB (ss_85C_1v08_bcs), with the OTA at 397 uA at tt_27C_1v20 in the ota bench (458 uA before). GBW reads 109, 112 and 96 MHz at tt_27C_1v20, ss_0C_1v08 and ff_85C_1v32. The full-scale step reaches 90% in 8.9, 11.0 and 9.0 ns (8.9, 10.2 and 9.8 ns before), still over the 8 ns of the budget, because with 50 uA in the output branches the fold node of the side that takes the whole tail collapses while the step slews. The error 45 ns into the step fell from 0.14, 0.15 and 0.26 mV to 0.08, 0.07 and 0.14 mV.
 
 ## Residue error: summing nodes not at rest when the new pair connects (residue)
 
@@ -174,7 +174,7 @@ Attempt 2: twice the follower current and 8 pF on VCMI (scratch run at ss_0C_1v0
 
 Attempt 3: CMFB sense and refresh capacitors of 384 and 600 fF, which raised the common-mode loop crossing from about 11 to 44 MHz (scratch run at ss_0C_1v08), read vcmi_step 25.1 mV and sum_cm 25.3 mV, but the larger refresh kick in the slot raised the residue error to 4.0 mV, so it was not kept.
 
-The design keeps attempt 1. Both rows stay open in signoff/pending. What is left needs the wake hold to reset pair B's top plates before C0 and the output common mode held during full-scale slewing.
+The design keeps attempt 1. With it the wakeup bench reads vcmi_settle_mv of 0.05, 0.22 and 0.22 mV at tt_27C_1v20, ss_0C_1v08 and ff_85C_1v32, so VCMI has settled before C0. Both rows stay open in signoff/pending. What is left needs the wake hold to reset pair B's top plates before C0 and the output common mode held during full-scale slewing.
 
 ## Booster loops not shown stable (ota, loop, V12)
 
