@@ -142,22 +142,31 @@ V10 belong to the model and schematic work that follows and stay open here.
    * - V2
      - The residue error at the slow corner was gain lost at full-scale output.
      - Serious
-     - OTA output stack sized for 0.35 to 0.75 V per side at 1.08 V, 0 C and 85 C.
+     - Output branches at about 50 uA with wider fold sources and cascodes, the sinks with their own
+       density replica as the CMFB reference, and the fold drains 0.17 V below VDD; the ota bench applies
+       the DAC state that each output sign really has.
      - Row ota_gain_fs (ota bench, DC gain at +/-0.4 V differential output, at least 74 dB); residue_error.
    * - V3
      - An over-range input corrupted the next code through charge left on the summing nodes and the dummy.
      - Serious
-     - Summing-node reset and dummy clearing sized for the worst case.
+     - RST on two switch units per side for 1.4 to 2.8 ns, the dummy plates cleared to VCM in the same
+       pulse, and the top plates of the old pair back at VCMI (P1 at LATCH) before the new pair closes.
+       The 0 V code after +/-0.45 V still reads 3 LSB at tt and ff after three attempts, so the row is
+       pending (doc/failures.md).
      - Row overload_recovery on the overload bench (0 V, +0.45 V, 0 V, -0.45 V, 0 V) at every corner.
    * - V4
      - VCMI stepped 56 mV at each pair swap, and the summing-node common mode sat 120 mV off.
      - Serious
-     - VCMI made low-impedance at the switching instants, summing-node common mode held, tail saturated.
+     - VCMI from an NMOS source follower on a replica stack with 6 pF, and more headroom for the tail.
+       The step per cycle is still about 20 to 28 mV after three attempts (pair B's top plates leave the
+       wake hold off VCMI, and full-scale slewing moves the output common mode), so vcmi_step is pending.
      - Rows vcmi_step and sum_cm (residue bench) and vcmi_settle (wakeup bench).
    * - V5
      - The switched logic supply dipped 70 mV at each clock edge while phasegen was timed on a steady supply.
      - Moderate
-     - phasegen timed with the header in place.
+     - phasegen timed on the header's VDDL with the logic's gates on it. The header is 32 um wide with
+       3.75 pF of decoupling, and the latch window and bottom-plate delay are longer; the dip of up to 300 mV
+       with the logic on VDDL had cost a pair-select state at ss.
      - Rows phasegen_slot and phasegen_gap (phasegen bench with the header).
    * - V6
      - The schematics have no wires.
@@ -167,8 +176,9 @@ V10 belong to the model and schematic work that follows and stay open here.
    * - V7
      - Every switch had its own n-well on terminal A, four of them on each summing node.
      - Moderate
-     - Terminal A of the summing-node switches is on the top-plate side, so no well sits on a summing node;
-       the output switches' well capacitance is counted in the loop benches.
+     - Terminal A of the summing-node switches is on the top-plate side, so no well sits on a summing node.
+       Magic extracts no well capacitance on this kit, so the loop, core_loop and residue benches add the
+       drawn wells of the output switches (about 90 fF per side) as the kit's n-well diode.
      - Loop, core_loop and residue rows on the extracted core.
    * - V8
      - README figures came from a run that had failed.
@@ -195,7 +205,8 @@ V10 belong to the model and schematic work that follows and stay open here.
    * - V12
      - A booster loop's stability was not shown.
      - Serious
-     - The loop bench breaks each booster loop.
+     - Each booster drives its cascode gate through a 0.4 kohm rppd, across which the loop bench injects
+       its test signals; booster mirrors at L = 1 um.
      - Row booster_phase_margin at every corner.
    * - V13
      - The transfer-cycle decision came after the layout.
