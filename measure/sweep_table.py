@@ -4,7 +4,7 @@ import argparse
 import re
 import sys
 
-FIGURES = re.compile(r"^(?P<bench>[\w.-]+) (?P<corner>[\w.-]+)(?P<mismatch> mismatch)?: (?P<body>.*)$")
+FIGURES = re.compile(r"^(?P<bench>[\w.-]+) (?P<corner>[\w.=-]+(?: [\w.=-]+)*?)(?P<mismatch> mismatch)?: (?P<body>.*)$")
 ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>.*)$")
 
 

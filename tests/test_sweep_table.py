@@ -28,3 +28,8 @@ def test_empty_output_or_missing_section_fails():
         sweep_table.parse(["Not a sign-off."])
     with pytest.raises(ValueError):
         sweep_table.replace_section("no markers", "crossings", "x")
+
+
+def test_a_swept_parameter_stays_with_its_corner():
+    runs, _ = sweep_table.parse(["converter ss_0C_1v08 duty=0.3: code_error_lsb=0.6, codes_read=16"])
+    assert runs == [("converter", "ss_0C_1v08 duty=0.3", "code_error_lsb=0.6, codes_read=16")]

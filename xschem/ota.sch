@@ -659,8 +659,8 @@ C {devices/lab_pin.sym} 1140 1730 0 1 {name=l196 sig_type=std_logic lab=VSS}
 T {NMOS booster compensation} 1200 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 1700 0 0 {name=CBP1
 model=cap_cmim
-w=8u
-l=8u
+w=15u
+l=15u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 1670 0 1 {name=l197 sig_type=std_logic lab=VDD}
@@ -668,8 +668,8 @@ C {devices/lab_pin.sym} 1560 1730 0 1 {name=l198 sig_type=std_logic lab=BPN}
 T {PMOS booster compensation} 1620 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1980 1700 0 0 {name=CBP2
 model=cap_cmim
-w=8u
-l=8u
+w=15u
+l=15u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 1670 0 1 {name=l199 sig_type=std_logic lab=VDD}

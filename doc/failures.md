@@ -130,6 +130,8 @@ Cause: not found. A 1.2 us trial with rshunt, maxord = 2 or looser absolute tole
 
 Fix: the power deck uses trapezoidal integration, as the standby deck already did.
 
+Later (attempt 2): on the 3 us deck with a 2 ns step cap, trapezoidal integration stopped at 2.106 us at tt_27C_1v20 with "trouble with node vrefp", with a 1 ns cap too, and with rshunt = 1e12 at 1.10 us; gear with reltol = 1e-4, as in the other whole-circuit decks, ran through and read 0.601 mW (scratch copies of the run of `signoff run` on commit 297ed50). The power deck is back on gear.
+
 ## Inputs applied a conversion late in the converter bench (converter)
 
 Symptom: the clean-clone run of commit 896e07a read 19 codes instead of 20 at every corner, and 59 LSB of code error at ss_0C_1v08 while tt_27C_1v20 and ff_85C_1v32 read 0.88 and 0.80 LSB on their 16 ramp codes.
@@ -243,3 +245,11 @@ The design keeps attempt 1. With it the wakeup bench reads vcmi_settle_mv of 0.0
 Symptom: the loop bench broke only the main differential and common-mode loops.
 
 Fix: each booster now drives its cascode gate through a 0.4 kohm rppd (RGN1, RGN2, RGP1, RGP2). The loop bench injects the series voltage as its Norton pair of currents across that resistor and the shunt current at the gate, and reads the resistor's value from its own copy at the corner. With the booster mirrors at L = 2 um the NMOS boosters read 58.9 deg in the slot state at ss_0C_1v08; at L = 1 um the worst booster margin reads 61.7 (tt_27C_1v20), 63.2 (ss_0C_1v08), 63.1 (ff_85C_1v32) and 62.8 deg (ss_85C_1v08_bcs), with crossings of 49 to 63 MHz.
+
+## Booster margin and full-scale settling on the extracted core (ota, loop, residue)
+
+Symptom: the whole run of `signoff run signoff/ascycle.toml` on commit 297ed50, with the core on its extraction, read booster_phase_margin 48.9 to 52.1 deg against 60, and residue_error 1.46 mV (tt_27C_1v20), 30.8 mV (ss_0C_1v08) and 0.85 mV (ff_85C_1v32), where the schematic core had read 61.7 deg and 0.87 mV at tt_27C_1v20.
+
+Cause: the loop bench at ss_0C_1v08 showed the two PMOS boosters (RGP1, RGP2) at 49 to 52 deg with crossings near 38 MHz; the NMOS boosters kept 68 deg. A waveform of the residue run at ss_0C_1v08 (every node saved, read every 5 ns of the full-scale step in C2) shows the large-signal part: while the output slews, FN falls from 0.92 V to 0.25 V, because the input pair steers more current into it than its fold source carries with the 50 uA output branches, the PMOS cascode turns off and its booster drives GPN from 0.44 V to 0.67 V. The differential output then overshoots to 0.450 V at 49 ns against 0.400 V and only settles after about 70 ns, so the 45 ns point reads 12.8 mV high and the down step 22 mV.
+
+Attempt (booster compensation): the PMOS booster capacitors from 8 x 8 um to 15 x 15 um. The worst booster margin now reads 64.3 deg (ss_0C_1v08), 63.3 (tt_27C_1v20) and 64.8 (ff_85C_1v32) at crossings near 22 MHz, and the main margins are 74.7, 80.6 and 79.3 deg (`signoff sim signoff/ascycle.toml loop --corner C`). The residue error reads 22.4, 1.49 and 1.58 mV (`... residue --corner C`), so the settling is still missed. What is left needs a fold source that carries the whole tail current during slewing, or a clamp on the fold nodes, which conflicts with the full-scale gain that the 50 uA branches bought (V2); the row stays pending.
