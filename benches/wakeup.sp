@@ -36,7 +36,9 @@ set num_threads=1
 set xtrtol=7
 save v(en) v(valid) v(track) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(xdut.vcmi)
-tran 2n 7.6u 0 2n uic
+* Step cap 1 ns: at 2 ns the run of commit d5da98e stopped with "timestep too small" at ss_0C_1v08,
+* 0.4 ns into a CLK edge at 3.6 us (doc/failures.md).
+tran 1n 7.6u 0 1n uic
 
 * VCMI just ahead of the first sampling edge, where C0 starts (the end of the first TRACK pulse), against
 * the same point ahead of the last one. TRACK falls a gate delay after the clock edge, so VCMI is read 5 ns earlier.

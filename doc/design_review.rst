@@ -43,7 +43,8 @@ the plan and were checked against the built design.
      - The summing nodes are shorted to VCMI in the gap before C0 (now in every gap, see the residue entry
        in doc/failures.md), and pair B holds the OTA in unity feedback with the CMFB running through the
        wake count.
-     - converter bench (+0.45 V and -0.45 V each followed by 0 V, row overload_recovery) and the wakeup bench.
+     - overload bench (+0.45 V and -0.45 V each followed by 0 V, row overload_recovery, pending) and the
+       wakeup bench.
    * - R5
      - The standby budget left out phasegen and underrated logic leakage at ff, 85 C.
      - Serious
@@ -55,7 +56,8 @@ the plan and were checked against the built design.
      - A 40% duty cycle shortened amplify to 37 ns at the slow corner.
      - Moderate
      - Only the rising CLK edge is used; amplify is the period less the decision slot.
-     - converter bench at 30% duty at the slow corner, run once outside CI (not run yet).
+     - converter bench at 30% and 70% duty at ss_0C_1v08, run outside CI by `make duty`: 0.600 LSB at
+       both (doc/benches.md).
    * - R7
      - The OTA noise line of the budget was too low.
      - Moderate
@@ -64,9 +66,9 @@ the plan and were checked against the built design.
    * - R8
      - The CI time was over 300 CPU-minutes.
      - Moderate
-     - Whole-converter runs under 6 minutes with the 16 inputs back to back after one wake-up, faults on
-       short benches. Not met yet: with about 750 transistors a whole-converter run takes about half an
-       hour, so its time-out is raised and the aim stays open.
+     - The 16 inputs back to back after one wake-up, the over-range inputs on a bench of their own, faults
+       on short benches, and the settings of V1. A whole-converter run still takes about half an hour of
+       CPU, so the budget of V9 replaces the first aim.
      - CPU time of every bench, recorded in doc/benches.md.
    * - R9
      - The wake-up sum left out the synchroniser and the output cycles.
@@ -135,7 +137,7 @@ V10 belong to the model and schematic work that follows and stay open here.
      - The stops were traced to the instants where the switched supply and phasegen power up and where the
        comparators are strobed (doc/failures.md), without one device to blame, so reltol = 1e-4 stays. The
        decks with XSPICE devices keep ngspice's default trtol (ngspice had lowered it to 1), the step cap
-       is 2 ns, and the over-range inputs moved to their own bench, so the 16-input converter deck is
+       is 2 ns (1 ns in the wakeup deck), and the over-range inputs moved to their own bench, so the 16-input converter deck is
        18.6 us long.
      - CPU time of every bench in doc/benches.md; the converter at tt_27C_1v20 at both settings, with the
        same codes (doc/benches.md).
@@ -151,15 +153,16 @@ V10 belong to the model and schematic work that follows and stay open here.
      - Serious
      - RST on two switch units per side for 1.4 to 2.8 ns, the dummy plates cleared to VCM in the same
        pulse, and the top plates of the old pair back at VCMI (P1 at LATCH) before the new pair closes.
-       The 0 V code after +/-0.45 V still reads 3 LSB at tt and ff after three attempts, so the row is
-       pending (doc/failures.md).
+       The 0 V code after +/-0.45 V read 3 LSB at tt and ff after three attempts with the first OTA, and
+       9 to 11 LSB with the second OTA and the extracted core, so the row is pending (doc/failures.md).
      - Row overload_recovery on the overload bench (0 V, +0.45 V, 0 V, -0.45 V, 0 V) at every corner.
    * - V4
      - VCMI stepped 56 mV at each pair swap, and the summing-node common mode sat 120 mV off.
      - Serious
      - VCMI from an NMOS source follower on a replica stack with 6 pF, and more headroom for the tail.
-       The step per cycle is still about 20 to 28 mV after three attempts (pair B's top plates leave the
+       The step per cycle is still about 17 to 25 mV after three attempts (pair B's top plates leave the
        wake hold off VCMI, and full-scale slewing moves the output common mode), so vcmi_step is pending.
+       sum_cm is met at the three corners and missed at two slow, hot crossings (doc/benches.md).
      - Rows vcmi_step and sum_cm (residue bench) and vcmi_settle (wakeup bench).
    * - V5
      - The switched logic supply dipped 70 mV at each clock edge while phasegen was timed on a steady supply.
@@ -167,7 +170,8 @@ V10 belong to the model and schematic work that follows and stay open here.
      - phasegen timed on the header's VDDL with the logic's gates on it. The header is 32 um wide with
        3.75 pF of decoupling, and the latch window and bottom-plate delay are longer; the dip of up to 300 mV
        with the logic on VDDL had cost a pair-select state at ss.
-     - Rows phasegen_slot and phasegen_gap (phasegen bench with the header).
+     - Rows phasegen_slot and phasegen_gap (phasegen bench with the header), met at the three corners;
+       the gap reads 0.887 ns at the ff_0C_1v32 crossing, a listed miss in doc/benches.md.
    * - V6
      - The schematics have no wires.
      - Moderate
@@ -206,8 +210,10 @@ V10 belong to the model and schematic work that follows and stay open here.
      - A booster loop's stability was not shown.
      - Serious
      - Each booster drives its cascode gate through a 0.4 kohm rppd, across which the loop bench injects
-       its test signals; booster mirrors at L = 1 um.
-     - Row booster_phase_margin at every corner.
+       its test signals; booster mirrors at L = 1 um, and the PMOS boosters compensated with 15 x 15 um
+       cap_cmim, after the extracted core read 49 to 52 deg with 8 x 8 um (doc/failures.md).
+     - Row booster_phase_margin at every corner, on the extracted core; 59.8 deg at the ff_0C_1v32
+       crossing on the schematic is a listed miss in doc/benches.md.
    * - V13
      - The transfer-cycle decision came after the layout.
      - Serious

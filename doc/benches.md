@@ -35,7 +35,9 @@ The whole-circuit decks (converter, wakeup, overload, power, standby) start from
 reltol = 1e-4. At the default tolerance ngspice stops with "timestep too small" where the switched supply and
 phasegen power up and, at some corners, where the comparators are strobed (doc/failures.md). The decks with
 the co-simulated logic set `xtrtol = 7`: ngspice otherwise lowers trtol to 1 for the whole circuit as soon as
-XSPICE devices are present. Their step cap is 2 ns.
+XSPICE devices are present. Their step cap is 2 ns, and 1 ns in the wakeup deck, which stopped at ss_0C_1v08 with
+2 ns (doc/failures.md). All of them integrate with gear; the power deck also went back to gear after
+trapezoidal integration stopped it at 2.1 us.
 
 The two settings were compared once on the same circuit, the converter deck at tt_27C_1v20 (commit 02e2f51,
 the 16-input deck of 18.6 us), each run alone on one thread beside other work:
@@ -72,40 +74,55 @@ matches cmim's 1% over the root of the area: four 82 um2 units per capacitor giv
 for the ratio. In the first comparator_trip run, at the default tolerance, 16 of 30 samples stopped with
 "timestep too small" at a strobe edge, so the bench runs at reltol = 1e-4; that run of 30 is the one in the table.
 
+## Crossings
+
+`make crossings` ran each block's shortest bench once at the crossings of the specification's ranges (ss and
+ff at 1.08 V and 85 C, ff at 1.32 V and 0 C, and the passives crossed against the transistors: ss with bcs, ff
+with wcs) on the schematic of commit d5da98e, through benches/crossings.toml. The table below is what it
+printed. The cases that fail stay as listed misses:
+
+| Row | Crossing | Figure | Limit | Where it stands |
+|---|---|---|---|---|
+| residue_error | ss_85C_1v08 | 40.7 mV | at most 0.6 mV | the row is pending at the three corners too (signoff/pending) |
+| vcmi_step | every crossing, worst ss_85C_1v08_bcs | 15.2 to 24.8 mV | at most 5 mV | pending at the three corners too |
+| sum_cm | ss_85C_1v08, ss_85C_1v08_bcs | 37.0 and 31.1 mV | at most 30 mV | met at the three corners; listed miss at these two crossings |
+| phasegen_gap | ff_0C_1v32 | 0.887 ns | at least 1 ns | met at the three corners; listed miss at this crossing |
+| booster_phase_margin | ff_0C_1v32 | 59.8 deg | at least 60 deg | met at the three corners; listed miss at this crossing |
+
 <!-- crossings begin: written by measure/sweep_table.py from `make crossings` -->
 
 | Bench | Corner | Printed |
 |---|---|---|
-| residue | ss_85C_1v08 | close2=1.3172e-06, close4=1.5172e-06, out2=0.43227, ref2=0.39985, out4=-0.44745, ref4=0.39984, start2=-0.39919, out2_25=0.38435, out2_90=0.33124, start4=0.39984, error_mv=47.614, error_up_mv=32.419, error_down_mv=47.614, step_up_from_v=-0.39919, step_down_from_v=0.39984, vhigh=0.54958..0.56265, vlow=0.53065..0.54625, closek=1.1172e-06..1.6172e-06, cmk=0.0017656..0.04107, tailk=0.18171..0.2305, vcmi_step_mv=28.019, sum_cm_error_mv=41.07, tail_min_mv=181.71, vcmi_design=0.54822 |
-| residue | ff_85C_1v08 | close2=1.3109e-06, close4=1.5109e-06, out2=0.39911, ref2=0.39982, out4=-0.39709, ref4=0.3998, start2=-0.39907, out2_25=0.4575, out2_90=0.40009, start4=0.39994, error_mv=2.7147, error_up_mv=0.7097, error_down_mv=2.7147, step_up_from_v=-0.39908, step_down_from_v=0.39994, vhigh=0.44992..0.46092, vlow=0.43125..0.44517, closek=1.1109e-06..1.6109e-06, cmk=0.0096646..0.025862, tailk=0.18734..0.21973, vcmi_step_mv=25.927, sum_cm_error_mv=25.862, tail_min_mv=187.34, vcmi_design=0.4473 |
-| residue | ff_0C_1v32 | close2=1.3067e-06, close4=1.5067e-06, out2=0.39999, ref2=0.39982, out4=-0.39919, ref4=0.3998, start2=-0.39974, out2_25=0.40899, out2_90=0.40012, start4=0.40075, error_mv=0.6103, error_up_mv=0.1741, error_down_mv=0.6103, step_up_from_v=-0.39974, step_down_from_v=0.40075, vhigh=0.53551..0.54597, vlow=0.5187..0.53036, closek=1.1067e-06..1.6067e-06, cmk=0.0015325..0.025568, tailk=0.21459..0.24304, vcmi_step_mv=23.819, sum_cm_error_mv=25.568, tail_min_mv=214.59, vcmi_design=0.53334 |
-| residue | ss_0C_1v08_bcs | close2=1.3126e-06, close4=1.5126e-06, out2=0.39978, ref2=0.39982, out4=-0.39605, ref4=0.3998, start2=-0.40011, out2_25=0.45921, out2_90=0.39919, start4=0.39903, error_mv=3.7493, error_up_mv=0.0417, error_down_mv=3.7493, step_up_from_v=-0.40011, step_down_from_v=0.39903, vhigh=0.58199..0.59347, vlow=0.56348..0.57681, closek=1.1126e-06..1.6126e-06, cmk=0.0039443..0.02257, tailk=0.17099..0.20169, vcmi_step_mv=27.234, sum_cm_error_mv=22.57, tail_min_mv=170.99, vcmi_design=0.58013 |
-| residue | ff_85C_1v32_wcs | close2=1.3099e-06, close4=1.5099e-06, out2=0.40171, ref2=0.39985, out4=-0.401, ref4=0.39983, start2=-0.3994, out2_25=0.42148, out2_90=0.39992, start4=0.40005, error_mv=1.8617, error_up_mv=1.8617, error_down_mv=1.1643, step_up_from_v=-0.3994, step_down_from_v=0.40005, vhigh=0.44513..0.45395, vlow=0.42924..0.44151, closek=1.1099e-06..1.6099e-06, cmk=0.0068738..0.019843, tailk=0.20619..0.22936, vcmi_step_mv=20.686, sum_cm_error_mv=19.843, tail_min_mv=206.19, vcmi_design=0.44284 |
-| residue | ss_85C_1v08_bcs | close2=1.3152e-06, close4=1.5152e-06, out2=0.39944, ref2=0.39982, out4=-0.39633, ref4=0.3998, start2=-0.39916, out2_25=0.46597, out2_90=0.33811, start4=0.39999, error_mv=3.477, error_up_mv=0.3863, error_down_mv=3.477, step_up_from_v=-0.39916, step_down_from_v=0.39999, vhigh=0.56567..0.57818, vlow=0.54677..0.56108, closek=1.1152e-06..1.6152e-06, cmk=0.0010951..0.029919, tailk=0.1897..0.22957, vcmi_step_mv=28.697, sum_cm_error_mv=29.919, tail_min_mv=189.7, vcmi_design=0.56385 |
-| loop | ss_85C_1v08 | booster_break_ohm=414.71, crossing=1.6318e+07..4.6538e+07, phase=-125.46..-86.916, dm_margin_transfer_deg=77.629, dm_crossing_transfer_mhz=46.456, cm_margin_transfer_deg=93.038, cm_crossing_transfer_mhz=17.852, booster_bn1_margin_transfer_deg=69.221, booster_bn1_crossing_transfer_mhz=26.314, booster_bn1_gain_transfer_db=25.931, booster_bn2_margin_transfer_deg=70.372, booster_bn2_crossing_transfer_mhz=23.415, booster_bn2_gain_transfer_db=25.953, booster_bp1_margin_transfer_deg=56.733, booster_bp1_crossing_transfer_mhz=28.964, booster_bp1_gain_transfer_db=28.8, booster_bp2_margin_transfer_deg=54.543, booster_bp2_crossing_transfer_mhz=28.562, booster_bp2_gain_transfer_db=28.803, dm_margin_amplify_deg=80.631, dm_crossing_amplify_mhz=26.951, cm_margin_amplify_deg=92.259, cm_crossing_amplify_mhz=16.318, booster_bn1_margin_amplify_deg=69.274, booster_bn1_crossing_amplify_mhz=26.266, booster_bn1_gain_amplify_db=25.942, booster_bn2_margin_amplify_deg=70.391, booster_bn2_crossing_amplify_mhz=23.389, booster_bn2_gain_amplify_db=25.961, booster_bp1_margin_amplify_deg=57.101 and 56 more |
-| loop | ff_85C_1v08 | booster_break_ohm=363.36, crossing=1.6552e+07..4.7292e+07, phase=-124.93..-88.593, dm_margin_transfer_deg=72.871, dm_crossing_transfer_mhz=47.087, cm_margin_transfer_deg=91.399, cm_crossing_transfer_mhz=17.722, booster_bn1_margin_transfer_deg=68.545, booster_bn1_crossing_transfer_mhz=29.568, booster_bn1_gain_transfer_db=25.403, booster_bn2_margin_transfer_deg=69.907, booster_bn2_crossing_transfer_mhz=26.172, booster_bn2_gain_transfer_db=25.427, booster_bp1_margin_transfer_deg=57.151, booster_bp1_crossing_transfer_mhz=30.599, booster_bp1_gain_transfer_db=28.925, booster_bp2_margin_transfer_deg=55.072, booster_bp2_crossing_transfer_mhz=30.197, booster_bp2_gain_transfer_db=28.928, dm_margin_amplify_deg=77.064, dm_crossing_amplify_mhz=28.618, cm_margin_amplify_deg=90.538, cm_crossing_amplify_mhz=16.552, booster_bn1_margin_amplify_deg=68.641, booster_bn1_crossing_amplify_mhz=29.504, booster_bn1_gain_amplify_db=25.414, booster_bn2_margin_amplify_deg=69.948, booster_bn2_crossing_amplify_mhz=26.137, booster_bn2_gain_amplify_db=25.436, booster_bp1_margin_amplify_deg=57.665 and 56 more |
-| loop | ff_0C_1v32 | booster_break_ohm=371.12, crossing=2.6378e+07..7.596e+07, phase=-134.27..-89.735, dm_margin_transfer_deg=75.111, dm_crossing_transfer_mhz=74.745, cm_margin_transfer_deg=90.259, cm_crossing_transfer_mhz=27.764, booster_bn1_margin_transfer_deg=65.701, booster_bn1_crossing_transfer_mhz=40.796, booster_bn1_gain_transfer_db=26.242, booster_bn2_margin_transfer_deg=66.662, booster_bn2_crossing_transfer_mhz=36.414, booster_bn2_gain_transfer_db=26.263, booster_bp1_margin_transfer_deg=48.441, booster_bp1_crossing_transfer_mhz=52.685, booster_bp1_gain_transfer_db=32.522, booster_bp2_margin_transfer_deg=45.745, booster_bp2_crossing_transfer_mhz=52.042, booster_bp2_gain_transfer_db=32.526, dm_margin_amplify_deg=81.305, dm_crossing_amplify_mhz=43.87, cm_margin_amplify_deg=89.255, cm_crossing_amplify_mhz=26.378, booster_bn1_margin_amplify_deg=65.732, booster_bn1_crossing_amplify_mhz=40.742, booster_bn1_gain_amplify_db=26.249, booster_bn2_margin_amplify_deg=66.682, booster_bn2_crossing_amplify_mhz=36.388, booster_bn2_gain_amplify_db=26.267, booster_bp1_margin_amplify_deg=48.748 and 56 more |
-| loop | ss_0C_1v08_bcs | booster_break_ohm=371.12, crossing=2.2217e+07..7.242e+07, phase=-131.93..-84.972, dm_margin_transfer_deg=74.159, dm_crossing_transfer_mhz=71.99, cm_margin_transfer_deg=94.92, cm_crossing_transfer_mhz=24.039, booster_bn1_margin_transfer_deg=66.633, booster_bn1_crossing_transfer_mhz=37.206, booster_bn1_gain_transfer_db=26.282, booster_bn2_margin_transfer_deg=67.854, booster_bn2_crossing_transfer_mhz=33.017, booster_bn2_gain_transfer_db=26.305, booster_bp1_margin_transfer_deg=50.414, booster_bp1_crossing_transfer_mhz=44.522, booster_bp1_gain_transfer_db=30.457, booster_bp2_margin_transfer_deg=48.072, booster_bp2_crossing_transfer_mhz=43.81, booster_bp2_gain_transfer_db=30.462, dm_margin_amplify_deg=79.006, dm_crossing_amplify_mhz=42.459, cm_margin_amplify_deg=94.142, cm_crossing_amplify_mhz=22.217, booster_bn1_margin_amplify_deg=66.641, booster_bn1_crossing_amplify_mhz=37.147, booster_bn1_gain_amplify_db=26.296, booster_bn2_margin_amplify_deg=67.852, booster_bn2_crossing_amplify_mhz=32.99, booster_bn2_gain_amplify_db=26.315, booster_bp1_margin_amplify_deg=50.697 and 56 more |
-| loop | ff_85C_1v32_wcs | booster_break_ohm=414.71, crossing=1.7625e+07..5.0447e+07, phase=-126.64..-90.158, dm_margin_transfer_deg=76.99, dm_crossing_transfer_mhz=44.377, cm_margin_transfer_deg=89.839, cm_crossing_transfer_mhz=18.898, booster_bn1_margin_transfer_deg=69.08, booster_bn1_crossing_transfer_mhz=26.071, booster_bn1_gain_transfer_db=25.949, booster_bn2_margin_transfer_deg=70.179, booster_bn2_crossing_transfer_mhz=23.233, booster_bn2_gain_transfer_db=25.967, booster_bp1_margin_transfer_deg=55.78, booster_bp1_crossing_transfer_mhz=29.422, booster_bp1_gain_transfer_db=30.965, booster_bp2_margin_transfer_deg=53.416, booster_bp2_crossing_transfer_mhz=29.132, booster_bp2_gain_transfer_db=30.967, dm_margin_amplify_deg=81.8, dm_crossing_amplify_mhz=25.283, cm_margin_amplify_deg=88.981, cm_crossing_amplify_mhz=17.625, booster_bn1_margin_amplify_deg=69.155, booster_bn1_crossing_amplify_mhz=26.03, booster_bn1_gain_amplify_db=25.953, booster_bn2_margin_amplify_deg=70.222, booster_bn2_crossing_amplify_mhz=23.21, booster_bn2_gain_amplify_db=25.969, booster_bp1_margin_amplify_deg=56.075 and 56 more |
-| loop | ss_85C_1v08_bcs | booster_break_ohm=363.36, crossing=1.7516e+07..5.3674e+07, phase=-126.61..-86.645, dm_margin_transfer_deg=73.716, dm_crossing_transfer_mhz=53.581, cm_margin_transfer_deg=93.312, cm_crossing_transfer_mhz=19.08, booster_bn1_margin_transfer_deg=67.861, booster_bn1_crossing_transfer_mhz=31.979, booster_bn1_gain_transfer_db=25.735, booster_bn2_margin_transfer_deg=69.22, booster_bn2_crossing_transfer_mhz=28.305, booster_bn2_gain_transfer_db=25.761, booster_bp1_margin_transfer_deg=55.551, booster_bp1_crossing_transfer_mhz=34.537, booster_bp1_gain_transfer_db=28.534, booster_bp2_margin_transfer_deg=53.388, booster_bp2_crossing_transfer_mhz=34.024, booster_bp2_gain_transfer_db=28.538, dm_margin_amplify_deg=77.53, dm_crossing_amplify_mhz=32.517, cm_margin_amplify_deg=92.499, cm_crossing_amplify_mhz=17.516, booster_bn1_margin_amplify_deg=67.926, booster_bn1_crossing_amplify_mhz=31.907, booster_bn1_gain_amplify_db=25.748, booster_bn2_margin_amplify_deg=69.245, booster_bn2_crossing_amplify_mhz=28.268, booster_bn2_gain_amplify_db=25.771, booster_bp1_margin_amplify_deg=56.073 and 56 more |
-| startup | ss_85C_1v08 | ifinal1=9.562e-06, ifinal2=9.562e-06, startup_ramp_us=0.050086, startup_enable_us=0.28049, startup_us=0.28049, ibias=5.9409e-05, iota=0.00033775, iota_ua=9.562, bias_ua=59.409, ota_ua=337.75, vcmi_v=0.54814, porb_release_us=0.97138, porb_en_min=1.0795, istandby=-1.9465e-08, istandby_early=-2.8209e-08, standby_na=19.465, standby_early_na=28.209 |
-| startup | ff_85C_1v08 | ifinal1=9.6417e-06, ifinal2=9.6417e-06, startup_ramp_us=0.0015, startup_enable_us=0.20519, startup_us=0.20519, ibias=7.9379e-05, iota=0.0003668, iota_ua=9.6417, bias_ua=79.379, ota_ua=366.81, vcmi_v=0.44725, porb_release_us=0.4925, porb_en_min=1.0794, istandby=-1.3417e-07, istandby_early=-1.3417e-07, standby_na=134.17, standby_early_na=134.17 |
-| startup | ff_0C_1v32 | ifinal1=1.1186e-05, ifinal2=1.1186e-05, startup_ramp_us=0.0015, startup_enable_us=0.16279, startup_us=0.16279, ibias=6.8717e-05, iota=0.00045186, iota_ua=11.186, bias_ua=68.717, ota_ua=451.86, vcmi_v=0.5333, porb_release_us=0.2225, porb_en_min=1.3192, istandby=-2.9575e-08, istandby_early=-3.3854e-08, standby_na=29.575, standby_early_na=33.854 |
-| startup | ss_0C_1v08_bcs | ifinal1=1.1468e-05, ifinal2=1.1468e-05, startup_ramp_us=0.29878, startup_enable_us=0.2648, startup_us=0.29878, ibias=4.9395e-05, iota=0.00038461, iota_ua=11.468, bias_ua=49.395, ota_ua=384.61, vcmi_v=0.5799, porb_release_us=0.66878, porb_en_min=1.0794, istandby=-2.6631e-09, istandby_early=-3.5582e-09, standby_na=2.6631, standby_early_na=3.5582 |
-| startup | ff_85C_1v32_wcs | ifinal1=7.6888e-06, ifinal2=7.6888e-06, startup_ramp_us=0.0035, startup_enable_us=0.21564, startup_us=0.21564, ibias=6.894e-05, iota=0.00032633, iota_ua=7.6888, bias_ua=68.941, ota_ua=326.33, vcmi_v=0.44281, porb_release_us=0.4425, porb_en_min=1.3193, istandby=-1.7953e-07, istandby_early=-1.7963e-07, standby_na=179.53, standby_early_na=179.63 |
-| startup | ss_85C_1v08_bcs | ifinal1=1.2208e-05, ifinal2=1.2208e-05, startup_ramp_us=0.0125, startup_enable_us=0.24191, startup_us=0.24191, ibias=7.3672e-05, iota=0.00042013, iota_ua=12.208, bias_ua=73.672, ota_ua=420.13, vcmi_v=0.56369, porb_release_us=0.75988, porb_en_min=1.0794, istandby=-1.8642e-08, istandby_early=-2.73e-08, standby_na=18.642, standby_early_na=27.3 |
+| residue | ss_85C_1v08 | close2=1.3172e-06, close4=1.5172e-06, out2=0.43085, ref2=0.39985, out4=-0.44057, ref4=0.39984, start2=-0.39937, out2_25=0.38109, out2_90=0.33076, start4=0.39947, error_mv=40.738, error_up_mv=31, error_down_mv=40.738, step_up_from_v=-0.39937, step_down_from_v=0.39947, vhigh=0.5496..0.56201, vlow=0.53446..0.54659, closek=1.1172e-06..1.6172e-06, cmk=0.0034678..0.036991, tailk=0.18517..0.23155, vcmi_step_mv=23.793, sum_cm_error_mv=36.991, tail_min_mv=185.17, vcmi_design=0.54822 |
+| residue | ff_85C_1v08 | close2=1.3109e-06, close4=1.5109e-06, out2=0.40505, ref2=0.39982, out4=-0.40535, ref4=0.3998, start2=-0.39934, out2_25=0.4412, out2_90=0.39988, start4=0.3997, error_mv=5.5509, error_up_mv=5.2263, error_down_mv=5.5509, step_up_from_v=-0.39934, step_down_from_v=0.3997, vhigh=0.4498..0.46049, vlow=0.43443..0.44552, closek=1.1109e-06..1.6109e-06, cmk=0.010224..0.027128, tailk=0.18649..0.22127, vcmi_step_mv=21.632, sum_cm_error_mv=27.128, tail_min_mv=186.49, vcmi_design=0.4473 |
+| residue | ff_0C_1v32 | close2=1.3067e-06, close4=1.5067e-06, out2=0.39995, ref2=0.39982, out4=-0.39918, ref4=0.3998, start2=-0.40007, out2_25=0.40924, out2_90=0.39988, start4=0.40047, error_mv=0.6172, error_up_mv=0.136, error_down_mv=0.6172, step_up_from_v=-0.40007, step_down_from_v=0.40047, vhigh=0.53542..0.54587, vlow=0.52286..0.53034, closek=1.1067e-06..1.6067e-06, cmk=5.9912e-05..0.028178, tailk=0.21235..0.24472, vcmi_step_mv=18.562, sum_cm_error_mv=28.178, tail_min_mv=212.35, vcmi_design=0.53334 |
+| residue | ss_0C_1v08_bcs | close2=1.3126e-06, close4=1.5126e-06, out2=0.39858, ref2=0.39982, out4=-0.3972, ref4=0.3998, start2=-0.40043, out2_25=0.45378, out2_90=0.39893, start4=0.39873, error_mv=2.5994, error_up_mv=1.2417, error_down_mv=2.5994, step_up_from_v=-0.40043, step_down_from_v=0.39873, vhigh=0.582..0.59292, vlow=0.565..0.57676, closek=1.1126e-06..1.6126e-06, cmk=0.0012983..0.023663, tailk=0.17009..0.20362, vcmi_step_mv=24.551, sum_cm_error_mv=23.663, tail_min_mv=170.09, vcmi_design=0.58013 |
+| residue | ff_85C_1v32_wcs | close2=1.3099e-06, close4=1.5099e-06, out2=0.4054, ref2=0.39985, out4=-0.40571, ref4=0.39983, start2=-0.39966, out2_25=0.40113, out2_90=0.39972, start4=0.39984, error_mv=5.8798, error_up_mv=5.5559, error_down_mv=5.8798, step_up_from_v=-0.39966, step_down_from_v=0.39984, vhigh=0.44482..0.4537, vlow=0.43331..0.44136, closek=1.1099e-06..1.6099e-06, cmk=0.0052328..0.021983, tailk=0.20431..0.23064, vcmi_step_mv=15.218, sum_cm_error_mv=21.983, tail_min_mv=204.31, vcmi_design=0.44284 |
+| residue | ss_85C_1v08_bcs | close2=1.3152e-06, close4=1.5152e-06, out2=0.40309, ref2=0.39982, out4=-0.40284, ref4=0.3998, start2=-0.39936, out2_25=0.45509, out2_90=0.33861, start4=0.39975, error_mv=3.269, error_up_mv=3.269, error_down_mv=3.0327, step_up_from_v=-0.39936, step_down_from_v=0.39975, vhigh=0.56567..0.57762, vlow=0.54936..0.56106, closek=1.1152e-06..1.6152e-06, cmk=0.0030258..0.031107, tailk=0.18894..0.23111, vcmi_step_mv=24.833, sum_cm_error_mv=31.107, tail_min_mv=188.94, vcmi_design=0.56385 |
+| loop | ss_85C_1v08 | booster_break_ohm=414.71, crossing=1.6343e+07..4.5779e+07, phase=-111.98..-86.666, dm_margin_transfer_deg=82.948, dm_crossing_transfer_mhz=45.68, cm_margin_transfer_deg=93.289, cm_crossing_transfer_mhz=17.866, booster_bn1_margin_transfer_deg=69.185, booster_bn1_crossing_transfer_mhz=25.779, booster_bn1_gain_transfer_db=25.931, booster_bn2_margin_transfer_deg=70.301, booster_bn2_crossing_transfer_mhz=22.893, booster_bn2_gain_transfer_db=25.953, booster_bp1_margin_transfer_deg=69.756, booster_bp1_crossing_transfer_mhz=16.891, booster_bp1_gain_transfer_db=28.8, booster_bp2_margin_transfer_deg=68.652, booster_bp2_crossing_transfer_mhz=16.81, booster_bp2_gain_transfer_db=28.802, dm_margin_amplify_deg=82.257, dm_crossing_amplify_mhz=24.934, cm_margin_amplify_deg=92.68, cm_crossing_amplify_mhz=16.343, booster_bn1_margin_amplify_deg=69.257, booster_bn1_crossing_amplify_mhz=25.735, booster_bn1_gain_amplify_db=25.942, booster_bn2_margin_amplify_deg=70.327, booster_bn2_crossing_amplify_mhz=22.864, booster_bn2_gain_amplify_db=25.962, booster_bp1_margin_amplify_deg=69.265 and 56 more |
+| loop | ff_85C_1v08 | booster_break_ohm=363.36, crossing=1.6613e+07..4.774e+07, phase=-112.96..-88.226, dm_margin_transfer_deg=78.23, dm_crossing_transfer_mhz=46.068, cm_margin_transfer_deg=91.767, cm_crossing_transfer_mhz=17.772, booster_bn1_margin_transfer_deg=68.548, booster_bn1_crossing_transfer_mhz=28.95, booster_bn1_gain_transfer_db=25.404, booster_bn2_margin_transfer_deg=69.855, booster_bn2_crossing_transfer_mhz=25.573, booster_bn2_gain_transfer_db=25.427, booster_bp1_margin_transfer_deg=68.762, booster_bp1_crossing_transfer_mhz=18.983, booster_bp1_gain_transfer_db=28.925, booster_bp2_margin_transfer_deg=67.649, booster_bp2_crossing_transfer_mhz=18.885, booster_bp2_gain_transfer_db=28.927, dm_margin_amplify_deg=78.849, dm_crossing_amplify_mhz=26.663, cm_margin_amplify_deg=91.091, cm_crossing_amplify_mhz=16.613, booster_bn1_margin_amplify_deg=68.663, booster_bn1_crossing_amplify_mhz=28.894, booster_bn1_gain_amplify_db=25.415, booster_bn2_margin_amplify_deg=69.906, booster_bn2_crossing_amplify_mhz=25.536, booster_bn2_gain_amplify_db=25.436, booster_bp1_margin_amplify_deg=68.323 and 56 more |
+| loop | ff_0C_1v32 | booster_break_ohm=371.12, crossing=2.6353e+07..7.6419e+07, phase=-120.22..-89.444, dm_margin_transfer_deg=79.352, dm_crossing_transfer_mhz=72.99, cm_margin_transfer_deg=90.551, cm_crossing_transfer_mhz=27.765, booster_bn1_margin_transfer_deg=65.737, booster_bn1_crossing_transfer_mhz=39.938, booster_bn1_gain_transfer_db=26.243, booster_bn2_margin_transfer_deg=66.749, booster_bn2_crossing_transfer_mhz=35.561, booster_bn2_gain_transfer_db=26.264, booster_bp1_margin_transfer_deg=61.681, booster_bp1_crossing_transfer_mhz=33.153, booster_bp1_gain_transfer_db=32.522, booster_bp2_margin_transfer_deg=60.131, booster_bp2_crossing_transfer_mhz=33.154, booster_bp2_gain_transfer_db=32.524, dm_margin_amplify_deg=81.692, dm_crossing_amplify_mhz=41.563, cm_margin_amplify_deg=89.601, cm_crossing_amplify_mhz=26.353, booster_bn1_margin_amplify_deg=65.787, booster_bn1_crossing_amplify_mhz=39.883, booster_bn1_gain_amplify_db=26.25, booster_bn2_margin_amplify_deg=66.77, booster_bn2_crossing_amplify_mhz=35.531, booster_bn2_gain_amplify_db=26.268, booster_bp1_margin_amplify_deg=61.459 and 56 more |
+| loop | ss_0C_1v08_bcs | booster_break_ohm=371.12, crossing=2.2186e+07..7.2657e+07, phase=-118.07..-84.693, dm_margin_transfer_deg=79.889, dm_crossing_transfer_mhz=72.125, cm_margin_transfer_deg=95.2, cm_crossing_transfer_mhz=24.007, booster_bn1_margin_transfer_deg=66.643, booster_bn1_crossing_transfer_mhz=36.419, booster_bn1_gain_transfer_db=26.283, booster_bn2_margin_transfer_deg=67.873, booster_bn2_crossing_transfer_mhz=32.255, booster_bn2_gain_transfer_db=26.306, booster_bp1_margin_transfer_deg=63.83, booster_bp1_crossing_transfer_mhz=27.761, booster_bp1_gain_transfer_db=30.457, booster_bp2_margin_transfer_deg=62.478, booster_bp2_crossing_transfer_mhz=27.647, booster_bp2_gain_transfer_db=30.46, dm_margin_amplify_deg=81.165, dm_crossing_amplify_mhz=39.042, cm_margin_amplify_deg=94.552, cm_crossing_amplify_mhz=22.186, booster_bn1_margin_amplify_deg=66.68, booster_bn1_crossing_amplify_mhz=36.359, booster_bn1_gain_amplify_db=26.296, booster_bn2_margin_amplify_deg=67.876, booster_bn2_crossing_amplify_mhz=32.223, booster_bn2_gain_amplify_db=26.316, booster_bp1_margin_amplify_deg=63.456 and 56 more |
+| loop | ff_85C_1v32_wcs | booster_break_ohm=414.71, crossing=1.6993e+07..5.0608e+07, phase=-113.01..-89.897, dm_margin_transfer_deg=80.895, dm_crossing_transfer_mhz=43.458, cm_margin_transfer_deg=90.1, cm_crossing_transfer_mhz=18.96, booster_bn1_margin_transfer_deg=69.072, booster_bn1_crossing_transfer_mhz=25.544, booster_bn1_gain_transfer_db=25.949, booster_bn2_margin_transfer_deg=70.164, booster_bn2_crossing_transfer_mhz=22.712, booster_bn2_gain_transfer_db=25.968, booster_bp1_margin_transfer_deg=68.615, booster_bp1_crossing_transfer_mhz=17.266, booster_bp1_gain_transfer_db=30.964, booster_bp2_margin_transfer_deg=67.471, booster_bp2_crossing_transfer_mhz=17.225, booster_bp2_gain_transfer_db=30.966, dm_margin_amplify_deg=82.469, dm_crossing_amplify_mhz=23.948, cm_margin_amplify_deg=89.377, cm_crossing_amplify_mhz=17.674, booster_bn1_margin_amplify_deg=69.161, booster_bn1_crossing_amplify_mhz=25.507, booster_bn1_gain_amplify_db=25.953, booster_bn2_margin_amplify_deg=70.21, booster_bn2_crossing_amplify_mhz=22.686, booster_bn2_gain_amplify_db=25.97, booster_bp1_margin_amplify_deg=68.263 and 56 more |
+| loop | ss_85C_1v08_bcs | booster_break_ohm=363.36, crossing=1.7528e+07..5.2659e+07, phase=-113.95..-86.352, dm_margin_transfer_deg=79.623, dm_crossing_transfer_mhz=52.545, cm_margin_transfer_deg=93.605, cm_crossing_transfer_mhz=19.077, booster_bn1_margin_transfer_deg=67.854, booster_bn1_crossing_transfer_mhz=31.31, booster_bn1_gain_transfer_db=25.735, booster_bn2_margin_transfer_deg=69.16, booster_bn2_crossing_transfer_mhz=27.685, booster_bn2_gain_transfer_db=25.762, booster_bp1_margin_transfer_deg=67.846, booster_bp1_crossing_transfer_mhz=21.349, booster_bp1_gain_transfer_db=28.533, booster_bp2_margin_transfer_deg=66.656, booster_bp2_crossing_transfer_mhz=21.233, booster_bp2_gain_transfer_db=28.536, dm_margin_amplify_deg=79.52, dm_crossing_amplify_mhz=30.046, cm_margin_amplify_deg=92.978, cm_crossing_amplify_mhz=17.528, booster_bn1_margin_amplify_deg=67.944, booster_bn1_crossing_amplify_mhz=31.25, booster_bn1_gain_amplify_db=25.749, booster_bn2_margin_amplify_deg=69.193, booster_bn2_crossing_amplify_mhz=27.647, booster_bn2_gain_amplify_db=25.772, booster_bp1_margin_amplify_deg=67.41 and 56 more |
+| startup | ss_85C_1v08 | ifinal1=9.562e-06, ifinal2=9.562e-06, startup_ramp_us=0.051801, startup_enable_us=0.28037, startup_us=0.28037, ibias=5.9409e-05, iota=0.00033775, iota_ua=9.562, bias_ua=59.409, ota_ua=337.75, vcmi_v=0.54814, porb_release_us=0.97278, porb_en_min=1.0795, istandby=-2.0634e-08, istandby_early=-3.4045e-08, standby_na=20.634, standby_early_na=34.045 |
+| startup | ff_85C_1v08 | ifinal1=9.6417e-06, ifinal2=9.6417e-06, startup_ramp_us=0.0015, startup_enable_us=0.20484, startup_us=0.20484, ibias=7.9379e-05, iota=0.0003668, iota_ua=9.6417, bias_ua=79.379, ota_ua=366.81, vcmi_v=0.44725, porb_release_us=0.4925, porb_en_min=1.0794, istandby=-1.343e-07, istandby_early=-1.6752e-07, standby_na=134.3, standby_early_na=167.52 |
+| startup | ff_0C_1v32 | ifinal1=1.1186e-05, ifinal2=1.1186e-05, startup_ramp_us=0.0015, startup_enable_us=0.16131, startup_us=0.16131, ibias=6.8717e-05, iota=0.00045186, iota_ua=11.186, bias_ua=68.717, ota_ua=451.86, vcmi_v=0.5333, porb_release_us=0.2225, porb_en_min=1.3192, istandby=-3.2077e-08, istandby_early=-3.6503e-08, standby_na=32.077, standby_early_na=36.503 |
+| startup | ss_0C_1v08_bcs | ifinal1=1.1468e-05, ifinal2=1.1468e-05, startup_ramp_us=0.29846, startup_enable_us=0.26264, startup_us=0.29846, ibias=4.9395e-05, iota=0.00038461, iota_ua=11.468, bias_ua=49.395, ota_ua=384.61, vcmi_v=0.5799, porb_release_us=0.66846, porb_en_min=1.0794, istandby=-2.7159e-09, istandby_early=-3.5801e-09, standby_na=2.7159, standby_early_na=3.5801 |
+| startup | ff_85C_1v32_wcs | ifinal1=7.6888e-06, ifinal2=7.6888e-06, startup_ramp_us=0.0035, startup_enable_us=0.21433, startup_us=0.21433, ibias=6.894e-05, iota=0.00032633, iota_ua=7.6888, bias_ua=68.941, ota_ua=326.33, vcmi_v=0.44281, porb_release_us=0.4425, porb_en_min=1.3193, istandby=-2.0827e-07, istandby_early=-2.3232e-07, standby_na=208.27, standby_early_na=232.32 |
+| startup | ss_85C_1v08_bcs | ifinal1=1.2208e-05, ifinal2=1.2208e-05, startup_ramp_us=0.0125, startup_enable_us=0.24156, startup_us=0.24156, ibias=7.3672e-05, iota=0.00042013, iota_ua=12.208, bias_ua=73.672, ota_ua=420.13, vcmi_v=0.56369, porb_release_us=0.76093, porb_en_min=1.0794, istandby=-2.0613e-08, istandby_early=-3.1619e-08, standby_na=20.613, standby_early_na=31.619 |
 | phasegen | ss_85C_1v08 | i_standby=-3.2543e-08, i_header=-7.7303e-10, v_vddl=0.013333, standby_ua=0.032544, header_standby_ua=0.00077303, vddl_standby_v=0.013333, t_enl=2.5482e-07, enl_delay_ns=4.3216, vdd_level=1.08, vddl_min=0.99693, vddl_dip_mv=83.073, t_off=4.0199e-07..1.2112e-06, t_on=4.14e-07..1.2183e-06, t_strobe=4.0535e-07..1.2055e-06, t_latch=4.1327e-07..1.2135e-06, t_p1_off=4.0161e-07..1.2016e-06, t_p2_on=4.0396e-07..1.2041e-06, t_p2_off=4.108e-07..1.2109e-06, t_p1_on=4.1354e-07..1.2137e-06, t_top=4.0199e-07..1.202e-06, t_rst_on=4.1391e-07..1.2141e-06, t_rst_off=4.1668e-07..1.2169e-06, slot_ns=10.807, decide_ns=7.9, gap_ns=2.3364, gap_max_ns=2.984, p1_p2_gap_ns=2.3364, swap_gap_ns=6.9018, top_to_bottom_ns=1.944, rst_width_ns=2.757 and 11 more |
 | phasegen | ff_85C_1v08 | i_standby=-1.5797e-07, i_header=-1.3611e-08, v_vddl=0.018875, standby_ua=0.15797, header_standby_ua=0.013611, vddl_standby_v=0.018875, t_enl=2.5345e-07, enl_delay_ns=2.9455, vdd_level=1.08, vddl_min=0.95745, vddl_dip_mv=122.55, t_off=4.0131e-07..1.2071e-06, t_on=4.0878e-07..1.2115e-06, t_strobe=4.0344e-07..1.2036e-06, t_latch=4.0834e-07..1.2085e-06, t_p1_off=4.0108e-07..1.2011e-06, t_p2_on=4.0255e-07..1.2027e-06, t_p2_off=4.0682e-07..1.2069e-06, t_p1_on=4.0851e-07..1.2086e-06, t_top=4.0131e-07..1.2013e-06, t_rst_on=4.0873e-07..1.2089e-06, t_rst_off=4.1043e-07..1.2105e-06, slot_ns=6.8316, decide_ns=4.89, gap_ns=1.4635, gap_max_ns=1.817, p1_p2_gap_ns=1.4635, swap_gap_ns=4.2856, top_to_bottom_ns=1.2445, rst_width_ns=1.68 and 11 more |
 | phasegen | ff_0C_1v32 | i_standby=-5.4236e-08, i_header=-6.7277e-10, v_vddl=0.024693, standby_ua=0.054236, header_standby_ua=0.00067277, vddl_standby_v=0.024693, t_enl=2.5248e-07, enl_delay_ns=1.9775, vdd_level=1.32, vddl_min=1.1654, vddl_dip_mv=154.57, t_off=4.0092e-07..1.2044e-06, t_on=4.0535e-07..1.207e-06, t_strobe=4.0219e-07..1.2023e-06, t_latch=4.0506e-07..1.2051e-06, t_p1_off=4.0077e-07..1.2008e-06, t_p2_on=4.0166e-07..1.2017e-06, t_p2_off=4.0418e-07..1.2042e-06, t_p1_on=4.0517e-07..1.2052e-06, t_top=4.0092e-07..1.2009e-06, t_rst_on=4.0532e-07..1.2054e-06, t_rst_off=4.0631e-07..1.2064e-06, slot_ns=4.1872, decide_ns=2.86, gap_ns=0.887, gap_max_ns=1.073, p1_p2_gap_ns=0.887, swap_gap_ns=2.5501, top_to_bottom_ns=0.7423, rst_width_ns=0.98 and 11 more |
 | phasegen | ss_0C_1v08_bcs | i_standby=-1.8817e-08, i_header=7.8222e-11, v_vddl=0.012121, standby_ua=0.018817, header_standby_ua=-7.8222e-05, vddl_standby_v=0.012121, t_enl=2.5419e-07, enl_delay_ns=3.6932, vdd_level=1.08, vddl_min=0.99911, vddl_dip_mv=80.894, t_off=4.0206e-07..1.2085e-06, t_on=4.105e-07..1.2136e-06, t_strobe=4.044e-07..1.2046e-06, t_latch=4.0978e-07..1.21e-06, t_p1_off=4.0167e-07..1.2017e-06, t_p2_on=4.0342e-07..1.2036e-06, t_p2_off=4.0814e-07..1.2083e-06, t_p1_on=4.1004e-07..1.2102e-06, t_top=4.0206e-07..1.2021e-06, t_rst_on=4.1041e-07..1.2106e-06, t_rst_off=4.1223e-07..1.2124e-06, slot_ns=8.1505, decide_ns=5.369, gap_ns=1.742, gap_max_ns=2.141, p1_p2_gap_ns=1.742, swap_gap_ns=4.93, top_to_bottom_ns=1.3293, rst_width_ns=1.806 and 11 more |
 | phasegen | ff_85C_1v32_wcs | i_standby=-1.9194e-07, i_header=-1.4811e-08, v_vddl=0.020221, standby_ua=0.19194, header_standby_ua=0.014811, vddl_standby_v=0.020221, t_enl=2.5308e-07, enl_delay_ns=2.5829, vdd_level=1.32, vddl_min=1.1539, vddl_dip_mv=166.06, t_off=4.0096e-07..1.2062e-06, t_on=4.0777e-07..1.2102e-06, t_strobe=4.0287e-07..1.203e-06, t_latch=4.0746e-07..1.2075e-06, t_p1_off=4.008e-07..1.2008e-06, t_p2_on=4.0208e-07..1.2022e-06, t_p2_off=4.0601e-07..1.2061e-06, t_p1_on=4.0758e-07..1.2077e-06, t_top=4.0096e-07..1.201e-06, t_rst_on=4.0774e-07..1.2078e-06, t_rst_off=4.0935e-07..1.2094e-06, slot_ns=6.0146, decide_ns=4.576, gap_ns=1.2642, gap_max_ns=1.666, p1_p2_gap_ns=1.2642, swap_gap_ns=3.8939, top_to_bottom_ns=1.1213, rst_width_ns=1.602 and 11 more |
 | phasegen | ss_85C_1v08_bcs | i_standby=-3.2457e-08, i_header=-7.4842e-10, v_vddl=0.015913, standby_ua=0.032458, header_standby_ua=0.00074842, vddl_standby_v=0.015913, t_enl=2.5439e-07, enl_delay_ns=3.8897, vdd_level=1.08, vddl_min=0.98984, vddl_dip_mv=90.162, t_off=4.0201e-07..1.2101e-06, t_on=4.125e-07..1.2163e-06, t_strobe=4.0498e-07..1.2052e-06, t_latch=4.1178e-07..1.212e-06, t_p1_off=4.0162e-07..1.2016e-06, t_p2_on=4.0374e-07..1.2039e-06, t_p2_off=4.0967e-07..1.2098e-06, t_p1_on=4.1204e-07..1.2122e-06, t_top=4.0201e-07..1.202e-06, t_rst_on=4.1241e-07..1.2126e-06, t_rst_off=4.1476e-07..1.2149e-06, slot_ns=9.6799, decide_ns=6.784, gap_ns=2.1136, gap_max_ns=2.615, p1_p2_gap_ns=2.1136, swap_gap_ns=6.0638, top_to_bottom_ns=1.7118, rst_width_ns=2.334 and 11 more |
-| ota | ss_85C_1v08 | a0_db=79.047, gbw=7.8604e+07, gbw_mhz=78.604, a0_high_db=77.039, a0_low_db=77.039, a0_fs_db=77.039, ugf_dm_amplify=3.4506e+07, ph_dm_amplify=-98.776, pm_amplify_deg=81.224, ugf_cm_amplify=1.8099e+07, ph_cm_amplify=-88.925, cm_pm_amplify_deg=91.075, ugf_dm_transfer=6.3871e+07, ph_dm_transfer=-105.01, pm_transfer_deg=74.989, ugf_cm_transfer=2.0123e+07, ph_cm_transfer=-88.389, cm_pm_transfer_deg=91.611, ugf_dm_c9=3.5909e+07, ph_dm_c9=-99.732, pm_c9_deg=80.269, ugf_cm_c9=1.9073e+07, ph_cm_c9=-89.24, cm_pm_c9_deg=90.76, ugf_dm_slot=5.8706e+07, ph_dm_slot=-102.25, pm_slot_deg=77.753, ugf_cm_slot=4.9548e+07, ph_cm_slot=-108.47, cm_pm_slot_deg=71.528 and 19 more |
-| ota | ff_85C_1v08 | a0_db=77.157, gbw=8.5258e+07, gbw_mhz=85.258, a0_high_db=75.391, a0_low_db=75.391, a0_fs_db=75.391, ugf_dm_amplify=3.7008e+07, ph_dm_amplify=-101.95, pm_amplify_deg=78.048, ugf_cm_amplify=1.7859e+07, ph_cm_amplify=-89.848, cm_pm_amplify_deg=90.152, ugf_dm_transfer=6.5133e+07, ph_dm_transfer=-110.2, pm_transfer_deg=69.803, ugf_cm_transfer=1.9207e+07, ph_cm_transfer=-89.175, cm_pm_transfer_deg=90.825, ugf_dm_c9=3.9222e+07, ph_dm_c9=-102.69, pm_c9_deg=77.309, ugf_cm_c9=1.9222e+07, ph_cm_c9=-90.054, cm_pm_c9_deg=89.946, ugf_dm_slot=5.6534e+07, ph_dm_slot=-105.93, pm_slot_deg=74.074, ugf_cm_slot=5.3433e+07, ph_cm_slot=-102.62, cm_pm_slot_deg=77.379 and 19 more |
-| ota | ff_0C_1v32 | a0_db=83.083, gbw=1.3574e+08, gbw_mhz=135.74, a0_high_db=82.444, a0_low_db=82.444, a0_fs_db=82.444, ugf_dm_amplify=5.4222e+07, ph_dm_amplify=-97.981, pm_amplify_deg=82.019, ugf_cm_amplify=2.7942e+07, ph_cm_amplify=-90.784, cm_pm_amplify_deg=89.216, ugf_dm_transfer=1.0001e+08, ph_dm_transfer=-106.28, pm_transfer_deg=73.719, ugf_cm_transfer=2.9363e+07, ph_cm_transfer=-89.998, cm_pm_transfer_deg=90.002, ugf_dm_c9=5.7829e+07, ph_dm_c9=-98.674, pm_c9_deg=81.326, ugf_cm_c9=3.0137e+07, ph_cm_c9=-91.142, cm_pm_c9_deg=88.858, ugf_dm_slot=8.607e+07, ph_dm_slot=-102.49, pm_slot_deg=77.513, ugf_cm_slot=8.2367e+07, ph_cm_slot=-103.57, cm_pm_slot_deg=76.426 and 19 more |
-| ota | ss_0C_1v08_bcs | a0_db=82.808, gbw=1.3597e+08, gbw_mhz=135.97, a0_high_db=81.359, a0_low_db=81.359, a0_fs_db=81.359, ugf_dm_amplify=5.5688e+07, ph_dm_amplify=-99.29, pm_amplify_deg=80.71, ugf_cm_amplify=2.466e+07, ph_cm_amplify=-87.742, cm_pm_amplify_deg=92.258, ugf_dm_transfer=1.0326e+08, ph_dm_transfer=-108.29, pm_transfer_deg=71.709, ugf_cm_transfer=2.717e+07, ph_cm_transfer=-87.16, cm_pm_transfer_deg=92.84, ugf_dm_c9=5.8669e+07, ph_dm_c9=-99.371, pm_c9_deg=80.629, ugf_cm_c9=2.6162e+07, ph_cm_c9=-87.626, cm_pm_c9_deg=92.374, ugf_dm_slot=9.8752e+07, ph_dm_slot=-114.95, pm_slot_deg=65.049, ugf_cm_slot=5.504e+07, ph_cm_slot=-113.73, cm_pm_slot_deg=66.27 and 19 more |
-| ota | ff_85C_1v32_wcs | a0_db=78.509, gbw=7.3079e+07, gbw_mhz=73.079, a0_high_db=77.975, a0_low_db=77.975, a0_fs_db=77.975, ugf_dm_amplify=3.0827e+07, ph_dm_amplify=-97.321, pm_amplify_deg=82.679, ugf_cm_amplify=1.8878e+07, ph_cm_amplify=-91.099, cm_pm_amplify_deg=88.901, ugf_dm_transfer=5.7908e+07, ph_dm_transfer=-103.94, pm_transfer_deg=76.057, ugf_cm_transfer=2.0181e+07, ph_cm_transfer=-90.425, cm_pm_transfer_deg=89.575, ugf_dm_c9=3.2509e+07, ph_dm_c9=-97.763, pm_c9_deg=82.237, ugf_cm_c9=2.0075e+07, ph_cm_c9=-91.35, cm_pm_c9_deg=88.65, ugf_dm_slot=4.9216e+07, ph_dm_slot=-100.72, pm_slot_deg=79.281, ugf_cm_slot=5.5171e+07, ph_cm_slot=-101.33, cm_pm_slot_deg=78.674 and 19 more |
-| ota | ss_85C_1v08_bcs | a0_db=78.408, gbw=9.9047e+07, gbw_mhz=99.047, a0_high_db=75.917, a0_low_db=75.917, a0_fs_db=75.916, ugf_dm_amplify=4.3503e+07, ph_dm_amplify=-101.84, pm_amplify_deg=78.163, ugf_cm_amplify=1.9514e+07, ph_cm_amplify=-88.608, cm_pm_amplify_deg=91.392, ugf_dm_transfer=7.7089e+07, ph_dm_transfer=-110.04, pm_transfer_deg=69.956, ugf_cm_transfer=2.1593e+07, ph_cm_transfer=-88.031, cm_pm_transfer_deg=91.969, ugf_dm_c9=4.5536e+07, ph_dm_c9=-102.77, pm_c9_deg=77.226, ugf_cm_c9=2.0699e+07, ph_cm_c9=-88.825, cm_pm_c9_deg=91.175, ugf_dm_slot=7.0434e+07, ph_dm_slot=-106.57, pm_slot_deg=73.43, ugf_cm_slot=5.4087e+07, ph_cm_slot=-109.22, cm_pm_slot_deg=70.776 and 19 more |
+| ota | ss_85C_1v08 | a0_db=79.047, gbw=7.6605e+07, gbw_mhz=76.605, a0_high_db=77.039, a0_low_db=77.039, a0_fs_db=77.039, ugf_dm_amplify=3.1883e+07, ph_dm_amplify=-98.007, pm_amplify_deg=81.993, ugf_cm_amplify=1.816e+07, ph_cm_amplify=-88.264, cm_pm_amplify_deg=91.736, ugf_dm_transfer=6.0085e+07, ph_dm_transfer=-98.969, pm_transfer_deg=81.031, ugf_cm_transfer=2.0177e+07, ph_cm_transfer=-87.779, cm_pm_transfer_deg=92.221, ugf_dm_c9=3.3221e+07, ph_dm_c9=-98.645, pm_c9_deg=81.355, ugf_cm_c9=1.9155e+07, ph_cm_c9=-88.532, cm_pm_c9_deg=91.469, ugf_dm_slot=5.5046e+07, ph_dm_slot=-96.71, pm_slot_deg=83.29, ugf_cm_slot=5.1109e+07, ph_cm_slot=-108.67, cm_pm_slot_deg=71.328 and 19 more |
+| ota | ff_85C_1v08 | a0_db=77.157, gbw=8.3565e+07, gbw_mhz=83.565, a0_high_db=75.391, a0_low_db=75.391, a0_fs_db=75.391, ugf_dm_amplify=3.4318e+07, ph_dm_amplify=-101.05, pm_amplify_deg=78.954, ugf_cm_amplify=1.793e+07, ph_cm_amplify=-89.049, cm_pm_amplify_deg=90.951, ugf_dm_transfer=6.0953e+07, ph_dm_transfer=-103.98, pm_transfer_deg=76.019, ugf_cm_transfer=1.9258e+07, ph_cm_transfer=-88.477, cm_pm_transfer_deg=91.523, ugf_dm_c9=3.6336e+07, ph_dm_c9=-101.35, pm_c9_deg=78.655, ugf_cm_c9=1.9327e+07, ph_cm_c9=-89.165, cm_pm_c9_deg=90.835, ugf_dm_slot=5.2968e+07, ph_dm_slot=-101.28, pm_slot_deg=78.722, ugf_cm_slot=5.567e+07, ph_cm_slot=-102.99, cm_pm_slot_deg=77.009 and 19 more |
+| ota | ff_0C_1v32 | a0_db=83.083, gbw=1.3103e+08, gbw_mhz=131.03, a0_high_db=82.444, a0_low_db=82.444, a0_fs_db=82.444, ugf_dm_amplify=5.1855e+07, ph_dm_amplify=-98.231, pm_amplify_deg=81.769, ugf_cm_amplify=2.7933e+07, ph_cm_amplify=-90.377, cm_pm_amplify_deg=89.623, ugf_dm_transfer=9.3747e+07, ph_dm_transfer=-102.41, pm_transfer_deg=77.591, ugf_cm_transfer=2.9353e+07, ph_cm_transfer=-89.59, cm_pm_transfer_deg=90.41, ugf_dm_c9=5.5129e+07, ph_dm_c9=-98.682, pm_c9_deg=81.318, ugf_cm_c9=3.014e+07, ph_cm_c9=-90.672, cm_pm_c9_deg=89.328, ugf_dm_slot=8.109e+07, ph_dm_slot=-100.03, pm_slot_deg=79.969, ugf_cm_slot=8.4671e+07, ph_cm_slot=-103.02, cm_pm_slot_deg=76.983 and 19 more |
+| ota | ss_0C_1v08_bcs | a0_db=82.808, gbw=1.3677e+08, gbw_mhz=136.77, a0_high_db=81.359, a0_low_db=81.359, a0_fs_db=81.359, ugf_dm_amplify=5.1344e+07, ph_dm_amplify=-98.442, pm_amplify_deg=81.558, ugf_cm_amplify=2.465e+07, ph_cm_amplify=-87.151, cm_pm_amplify_deg=92.849, ugf_dm_transfer=9.6411e+07, ph_dm_transfer=-100.32, pm_transfer_deg=79.683, ugf_cm_transfer=2.7143e+07, ph_cm_transfer=-86.593, cm_pm_transfer_deg=93.407, ugf_dm_c9=5.3911e+07, ph_dm_c9=-98.113, pm_c9_deg=81.887, ugf_cm_c9=2.6166e+07, ph_cm_c9=-86.965, cm_pm_c9_deg=93.035, ugf_dm_slot=9.3752e+07, ph_dm_slot=-107.31, pm_slot_deg=72.693, ugf_cm_slot=5.6151e+07, ph_cm_slot=-112.57, cm_pm_slot_deg=67.433 and 19 more |
+| ota | ff_85C_1v32_wcs | a0_db=78.509, gbw=7.0554e+07, gbw_mhz=70.554, a0_high_db=77.975, a0_low_db=77.975, a0_fs_db=77.975, ugf_dm_amplify=2.9326e+07, ph_dm_amplify=-97.339, pm_amplify_deg=82.661, ugf_cm_amplify=1.895e+07, ph_cm_amplify=-90.553, cm_pm_amplify_deg=89.447, ugf_dm_transfer=5.4771e+07, ph_dm_transfer=-100.25, pm_transfer_deg=79.752, ugf_cm_transfer=2.026e+07, ph_cm_transfer=-89.913, cm_pm_transfer_deg=90.087, ugf_dm_c9=3.0864e+07, ph_dm_c9=-97.561, pm_c9_deg=82.439, ugf_cm_c9=2.0177e+07, ph_cm_c9=-90.758, cm_pm_c9_deg=89.243, ugf_dm_slot=4.6708e+07, ph_dm_slot=-98.213, pm_slot_deg=81.787, ugf_cm_slot=5.6845e+07, ph_cm_slot=-101.54, cm_pm_slot_deg=78.46 and 19 more |
+| ota | ss_85C_1v08_bcs | a0_db=78.408, gbw=9.7559e+07, gbw_mhz=97.559, a0_high_db=75.917, a0_low_db=75.917, a0_fs_db=75.916, ugf_dm_amplify=3.989e+07, ph_dm_amplify=-100.66, pm_amplify_deg=79.343, ugf_cm_amplify=1.9539e+07, ph_cm_amplify=-87.882, cm_pm_amplify_deg=92.118, ugf_dm_transfer=7.1882e+07, ph_dm_transfer=-102.71, pm_transfer_deg=77.292, ugf_cm_transfer=2.1595e+07, ph_cm_transfer=-87.385, cm_pm_transfer_deg=92.615, ugf_dm_c9=4.1789e+07, ph_dm_c9=-101.17, pm_c9_deg=78.828, ugf_cm_c9=2.075e+07, ph_cm_c9=-88.025, cm_pm_c9_deg=91.975, ugf_dm_slot=6.5653e+07, ph_dm_slot=-100.03, pm_slot_deg=79.969, ugf_cm_slot=5.5941e+07, ph_cm_slot=-109.2, cm_pm_slot_deg=70.801 and 19 more |
 | switch_ron | ss_85C_1v08 | ron_0v30=294.65, ron_0v40=524.02, ron_0v50=997.87, ron_0v55=972.4, ron_0v60=778.42, ron_0v70=432.4, ron_0v80=302.29, ron_max=997.87 |
 | switch_ron | ff_85C_1v08 | ron_0v30=194.75, ron_0v40=249.67, ron_0v50=290.35, ron_0v55=293.52, ron_0v60=281.67, ron_0v70=228.7, ron_0v80=179.81, ron_max=293.52 |
 | switch_ron | ff_0C_1v32 | ron_0v30=106.43, ron_0v40=129.3, ron_0v50=152.81, ron_0v55=163.1, ron_0v60=171.42, ron_0v70=178.44, ron_0v80=167.61, ron_max=178.44 |
@@ -127,18 +144,23 @@ for the ratio. In the first comparator_trip run, at the default tolerance, 16 of
 
 Rows judged in that run:
 
-- row residue_error, missed on the schematic: 47.6139 mV (at most 0.6) at ss_85C_1v08; 6 values from 0.6103 to 47.614, 6 outside
-- row ota_phase_margin, met on the schematic: 66.4559 deg (at least 60, at most 180) at ss_0C_1v08_bcs; 6 values from 66.456 to 77.576
-- row cm_phase_margin, met on the schematic: 69.5575 deg (at least 60, at most 180) at ss_0C_1v08_bcs; 6 values from 69.558 to 79.838
-- row bias_startup, met on the schematic: 0.298783 us (at most 1) at ss_0C_1v08_bcs; 6 values from 0.16279 to 0.29878
+- row residue_error, missed on the schematic: 40.7378 mV (at most 0.6) at ss_85C_1v08; 6 values from 0.6172 to 40.738, 6 outside
+- row ota_phase_margin, met on the schematic: 72.583 deg (at least 60, at most 180) at ss_0C_1v08_bcs; 6 values from 72.583 to 81.841
+- row cm_phase_margin, met on the schematic: 70.226 deg (at least 60, at most 180) at ss_0C_1v08_bcs; 6 values from 70.226 to 79.412
+- row bias_startup, met on the schematic: 0.298465 us (at most 1) at ss_0C_1v08_bcs; 6 values from 0.16131 to 0.29846
 - row phasegen_slot, met on the schematic: 4.1872 ns (at least 4) at ff_0C_1v32; 6 values from 4.1872 to 10.807
 - row phasegen_gap, missed on the schematic: 0.887 ns (at least 1) at ff_0C_1v32; 6 values from 0.887 to 2.3364, 1 outside
 - row ota_gain_fs, met on the schematic: 75.3912 dB (at least 74) at ff_85C_1v08; 6 values from 75.391 to 82.444
-- row vcmi_step, missed on the schematic: 28.6969 mV (at most 5) at ss_85C_1v08_bcs; 6 values from 20.686 to 28.697, 6 outside
-- row sum_cm, missed on the schematic: 41.0704 mV (at most 30) at ss_85C_1v08; 6 values from 19.843 to 41.07, 1 outside
-- row booster_phase_margin, missed on the schematic: 45.7348 deg (at least 60, at most 180) at ff_0C_1v32; 6 values from 45.735 to 55.072, 6 outside
+- row vcmi_step, missed on the schematic: 24.8331 mV (at most 5) at ss_85C_1v08_bcs; 6 values from 15.218 to 24.833, 6 outside
+- row sum_cm, missed on the schematic: 36.9912 mV (at most 30) at ss_85C_1v08; 6 values from 21.983 to 36.991, 2 outside
+- row booster_phase_margin, missed on the schematic: 59.776 deg (at least 60, at most 180) at ff_0C_1v32; 6 values from 59.776 to 68.015, 1 outside
 
 <!-- crossings end -->
+
+## Duty
+
+`make duty` ran the converter bench once at ss_0C_1v08 with CLK at 30% and at 70% duty (R6), on the schematic
+of commit 297ed50 (before the larger PMOS booster capacitors of commit c0b8959).
 
 <!-- duty begin: written by measure/sweep_table.py from `make duty` -->
 

@@ -154,6 +154,8 @@ What is left, from a rerun of `benches/overload_core.sp` at tt_27C_1v20 with the
 
 Fix: RST drives two units per side and lasts 1.4 ns at ff_85C_1v32, 2.1 ns at ss_0C_1v08 and 2.8 ns at ss_85C_1v08 (`benches/phasegen.sp`). Two more units clear the dummy plates to VCM, and the top plates return at LATCH. A RST pulse that starts at LATCH makes the gap between feedback pairs 3.4 to 6.9 ns, against 1.3 to 2.5 ns before, which shortens amplify by as much. The same timing also removed most of the residue error that the residue note above left open, which was the old pair's summing-node error handed on in the same way: `signoff sim signoff/ascycle.toml residue` read 0.72 mV at tt_27C_1v20 on 12f7483 and now reads 0.069 mV at tt_27C_1v20, 0.166 mV at ss_0C_1v08 and 0.081 mV at ff_85C_1v32.
 
+Later: with the second OTA (V2) and the core on its extraction, the whole run of commit 297ed50 read error_lsb 10 at ss_0C_1v08 and 9 at tt_27C_1v20 and ff_85C_1v32, and the clean-clone run of commit d5da98e read 9, 10 and 11. The cause of the rise from 3 LSB has not been traced in waveforms yet; the row stays in signoff/pending with these figures.
+
 ## Residue error on the extracted core (layout, residue)
 
 Symptom: with the MDAC core simulated on its extraction, `signoff sim signoff/ascycle.toml residue --corner
@@ -253,3 +255,11 @@ Symptom: the whole run of `signoff run signoff/ascycle.toml` on commit 297ed50, 
 Cause: the loop bench at ss_0C_1v08 showed the two PMOS boosters (RGP1, RGP2) at 49 to 52 deg with crossings near 38 MHz; the NMOS boosters kept 68 deg. A waveform of the residue run at ss_0C_1v08 (every node saved, read every 5 ns of the full-scale step in C2) shows the large-signal part: while the output slews, FN falls from 0.92 V to 0.25 V, because the input pair steers more current into it than its fold source carries with the 50 uA output branches, the PMOS cascode turns off and its booster drives GPN from 0.44 V to 0.67 V. The differential output then overshoots to 0.450 V at 49 ns against 0.400 V and only settles after about 70 ns, so the 45 ns point reads 12.8 mV high and the down step 22 mV.
 
 Attempt (booster compensation): the PMOS booster capacitors from 8 x 8 um to 15 x 15 um. The worst booster margin now reads 64.3 deg (ss_0C_1v08), 63.3 (tt_27C_1v20) and 64.8 (ff_85C_1v32) at crossings near 22 MHz, and the main margins are 74.7, 80.6 and 79.3 deg (`signoff sim signoff/ascycle.toml loop --corner C`). The residue error reads 22.4, 1.49 and 1.58 mV (`... residue --corner C`), so the settling is still missed. What is left needs a fold source that carries the whole tail current during slewing, or a clamp on the fold nodes, which conflicts with the full-scale gain that the 50 uA branches bought (V2); the row stays pending.
+
+## Time step too small in the wakeup run at the slow corner (wakeup)
+
+Symptom: in the clean-clone run of `.ci/run` on commit d5da98e the wakeup deck stopped at ss_0C_1v08 with "Timestep too small; time = 3.6004e-06, timestep = 2.5e-21: cause unrecorded", so wakeup and vcmi_settle had no value there. The converter, overload and power decks, on the same 2 ns step cap, ran through at every corner.
+
+Cause, as far as it was found: a copy of the run folder stops at the same instant every time. With every node saved from 3.59 us, the last accepted steps are a 2 ns step onto the CLK breakpoint at 3.600 us and then 58, 115 and 230 ps; the next step fails down to 2.5e-21 s. At that instant only CLK (0.435 V, rising) and the clock gate's inner nodes move; CLKG, the logic bridges' inputs, STROBE and VDDL are still. The stop does not move with the Newton iteration limit (itl4 = 50 and 100 stop at the same time), so it is not a slow Newton solve; no single device was shown to be the cause.
+
+Fix: the wakeup deck's step cap is 1 ns. The same copy then ran through and read wakeup_us 3.031 and vcmi_settle_mv 0.0675 (3.030 us with ngspice's lowered trtol of 1), at 1160 s of ngspice CPU against about 800 s for the 2 ns deck at tt_27C_1v20. 
