@@ -193,7 +193,8 @@ V10 belong to the model and schematic work that follows and stay open here.
      - CI time did not add up once the model and its faults exist.
      - Serious
      - A budget of 180 CPU-minutes for the whole CI; the model agreement will be printed by the converter
-       bench itself.
+       bench itself. Not met: the clean-clone run of commit d27f959 took 304 CPU-minutes on 8 cores, 302 of
+       them in ngspice, and the budget stays open (doc/benches.md).
      - CPU time of every bench in doc/benches.md.
    * - V10
      - model_mc could not see capacitor mismatch.

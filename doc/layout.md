@@ -37,13 +37,15 @@ matches the schematic and holds Magic's capacitance.
 
 | Figure | Value |
 |---|---|
-| Area | 117,314 um2 |
-| Extracted wiring | 4,135 fF |
+| Area | 121,540 um2 |
+| Extracted wiring | 4,244 fF |
 | Transistors, Magic's netlist | 923 |
 | Transistors, merged | 147 |
 
-Area and wiring are from `signoff run signoff/mdac_core.toml` on commit f78285b, the device counts from
-`make extracted` on that commit.
+Area and wiring are from `signoff run signoff/mdac_core.toml` in the clean-clone run of `.ci/run` on commit
+d27f959, with the PMOS booster capacitors at 15 x 15 um (117,314 um2 and 4,135 fF with 8 x 8 um, on commit
+f78285b), and the device counts from `make extracted` in that run. In the same run the core_loop bench read
+81.96 deg (tt_27C_1v20), 84.56 (ss_0C_1v08) and 80.89 (ff_85C_1v32).
 
 On the core_loop bench at tt_27C_1v20, with the first OTA (`signoff sim signoff/mdac_core.toml core_loop --corner tt_27C_1v20`,
 before the output wells were added to the bench) the merged netlist gave 83.91 deg at 38.98 MHz in 1.4 s of
