@@ -263,3 +263,5 @@ Symptom: in the clean-clone run of `.ci/run` on commit d5da98e the wakeup deck s
 Cause, as far as it was found: a copy of the run folder stops at the same instant every time. With every node saved from 3.59 us, the last accepted steps are a 2 ns step onto the CLK breakpoint at 3.600 us and then 58, 115 and 230 ps; the next step fails down to 2.5e-21 s. At that instant only CLK (0.435 V, rising) and the clock gate's inner nodes move; CLKG, the logic bridges' inputs, STROBE and VDDL are still. The stop does not move with the Newton iteration limit (itl4 = 50 and 100 stop at the same time), so it is not a slow Newton solve; no single device was shown to be the cause.
 
 Fix: the wakeup deck's step cap is 1 ns. The same copy then ran through and read wakeup_us 3.031 and vcmi_settle_mv 0.0675 (3.030 us with ngspice's lowered trtol of 1), at 1160 s of ngspice CPU against about 800 s for the 2 ns deck at tt_27C_1v20. In the clean-clone run of commit d27f959 the 1 ns deck ran through at all three corners and read wakeup_us 2.731, 3.031 and 2.631 (tt_27C_1v20, ss_0C_1v08, ff_85C_1v32), at 1069 to 1131 s of ngspice CPU each.
+
+Later, for the CPU budget: the same 1 ns wakeup deck at ngspice's default tolerance (reltol = 1e-3, scratch copies of the run folders of commit d27f959) stopped at every corner with "cause unrecorded": at 2.3053 us (tt_27C_1v20), 2.2072 us (ss_0C_1v08) and 2.0044 us (ff_85C_1v32), that is 4.4 to 7.2 ns after a CLK edge, where the decision slot ends and the feedback pair closes. Up to the stop it cost about 60 s of CPU per simulated microsecond, against about 150 s at reltol = 1e-4, so these stops are what holds the whole-circuit decks at the tighter tolerance and the CI over its CPU budget. They are the next thing to trace.
