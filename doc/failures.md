@@ -265,3 +265,5 @@ Cause, as far as it was found: a copy of the run folder stops at the same instan
 Fix: the wakeup deck's step cap is 1 ns. The same copy then ran through and read wakeup_us 3.031 and vcmi_settle_mv 0.0675 (3.030 us with ngspice's lowered trtol of 1), at 1160 s of ngspice CPU against about 800 s for the 2 ns deck at tt_27C_1v20. In the clean-clone run of commit d27f959 the 1 ns deck ran through at all three corners and read wakeup_us 2.731, 3.031 and 2.631 (tt_27C_1v20, ss_0C_1v08, ff_85C_1v32), at 1069 to 1131 s of ngspice CPU each.
 
 Later, for the CPU budget: the same 1 ns wakeup deck at ngspice's default tolerance (reltol = 1e-3, scratch copies of the run folders of commit d27f959) stopped at every corner with "cause unrecorded": at 2.3053 us (tt_27C_1v20), 2.2072 us (ss_0C_1v08) and 2.0044 us (ff_85C_1v32), that is 4.4 to 7.2 ns after a CLK edge, where the decision slot ends and the feedback pair closes. Up to the stop it cost about 60 s of CPU per simulated microsecond, against about 150 s at reltol = 1e-4, so these stops are what holds the whole-circuit decks at the tighter tolerance and the CI over its CPU budget. With every node saved from 1.99 us at ff_85C_1v32, the last accepted points show the slot's delay ramp in phasegen (ramp3) falling through 0.74 V at its tap inverter and the slot latch (MSLATCHP, MSLATCHN) starting to flip, with nothing else moving fast; at ss_0C_1v08 with reltol = 1e-4 the stop above came where the kit clock gate's latch switches. Both are regenerating latches driven by a slow edge, which is where the next trace starts.
+
+A first try at the default tolerance, on scratch copies of the ff_85C_1v32 wakeup folder run to 2.6 us: gmin = 1e-10, rshunt = 1e9 and itl4 = 100 stopped at the same end of a slot (rshunt at an earlier one), while abstol = 1e-10 ran through. On the whole decks abstol = 1e-10 only moved the stops later: the wakeup deck stopped at 2.0055 us (tt_27C_1v20), 2.4069 us (ss_0C_1v08) and 3.2048 us (ff_85C_1v32), the converter deck at tt_27C_1v20 at 2.7051 us and the overload deck at ss_0C_1v08 at 1.4065 us, each 4.8 to 6.9 ns after a CLK edge. The decks stay at reltol = 1e-4.
