@@ -665,7 +665,9 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 1670 0 1 {name=l197 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1560 1730 0 1 {name=l198 sig_type=std_logic lab=BPN}
-T {PMOS booster compensation} 1620 1740 0 0 0.2 0.2 {}
+T {PMOS booster compensation
+15 x 15 um: booster loop over 60 deg
+on the extracted core (49 deg at 8 x 8 um)} 1620 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1980 1700 0 0 {name=CBP2
 model=cap_cmim
 w=15u
@@ -674,7 +676,9 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 1670 0 1 {name=l199 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1980 1730 0 1 {name=l200 sig_type=std_logic lab=BPP}
-T {PMOS booster compensation} 2040 1740 0 0 0.2 0.2 {}
+T {PMOS booster compensation
+15 x 15 um: booster loop over 60 deg
+on the extracted core (49 deg at 8 x 8 um)} 2040 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 1700 0 0 {name=CC1
 model=cap_cmim
 w=10u
