@@ -33,7 +33,9 @@ unity feedback).
 
 The whole-circuit decks (converter, wakeup, overload, power, standby) start from rest with uic and run at
 reltol = 1e-4. At the default tolerance ngspice stops with "timestep too small" where the switched supply and
-phasegen power up and, at some corners, where the comparators are strobed (doc/failures.md). The decks with
+phasegen power up and, at some corners, where the comparators are strobed or the decision slot ends. Looser
+settings were traced for the CPU budget (reltol 3e-4, a ten times looser step control, vntol, abstol, the
+sparse solver, first-order gear, larger step caps), and each stopped at some corner (doc/failures.md). The decks with
 the co-simulated logic set `xtrtol = 7`: ngspice otherwise lowers trtol to 1 for the whole circuit as soon as
 XSPICE devices are present. Their step cap is 2 ns, and 1 ns in the wakeup deck, which stopped at ss_0C_1v08 with
 2 ns (doc/failures.md). All of them integrate with gear; the power deck also went back to gear after

@@ -267,3 +267,29 @@ Fix: the wakeup deck's step cap is 1 ns. The same copy then ran through and read
 Later, for the CPU budget: the same 1 ns wakeup deck at ngspice's default tolerance (reltol = 1e-3, scratch copies of the run folders of commit d27f959) stopped at every corner with "cause unrecorded": at 2.3053 us (tt_27C_1v20), 2.2072 us (ss_0C_1v08) and 2.0044 us (ff_85C_1v32), that is 4.4 to 7.2 ns after a CLK edge, where the decision slot ends and the feedback pair closes. Up to the stop it cost about 60 s of CPU per simulated microsecond, against about 150 s at reltol = 1e-4, so these stops are what holds the whole-circuit decks at the tighter tolerance and the CI over its CPU budget. With every node saved from 1.99 us at ff_85C_1v32, the last accepted points show the slot's delay ramp in phasegen (ramp3) falling through 0.74 V at its tap inverter and the slot latch (MSLATCHP, MSLATCHN) starting to flip, with nothing else moving fast; at ss_0C_1v08 with reltol = 1e-4 the stop above came where the kit clock gate's latch switches. Both are regenerating latches driven by a slow edge, which is where the next trace starts.
 
 A first try at the default tolerance, on scratch copies of the ff_85C_1v32 wakeup folder run to 2.6 us: gmin = 1e-10, rshunt = 1e9 and itl4 = 100 stopped at the same end of a slot (rshunt at an earlier one), while abstol = 1e-10 ran through. On the whole decks abstol = 1e-10 only moved the stops later: the wakeup deck stopped at 2.0055 us (tt_27C_1v20), 2.4069 us (ss_0C_1v08) and 3.2048 us (ff_85C_1v32), the converter deck at tt_27C_1v20 at 2.7051 us and the overload deck at ss_0C_1v08 at 1.4065 us, each 4.8 to 6.9 ns after a CLK edge. The decks stay at reltol = 1e-4.
+
+## The whole-circuit decks at looser tolerances (converter, wakeup, overload, CPU budget)
+
+Symptom: the CI needs about 300 CPU-minutes against 180, and the whole-circuit decks are most of it. Every looser setting tried stops with "Timestep too small". These runs were scratch copies of the run folders of commit 3d109c9 (its circuit is that of d27f959), each `ngspice -b` with `rusage all` and up to eight runs on the machine.
+
+| Setting (reltol 1e-4, xtrtol 7, 1 ns cap unless named) | Deck | Stops (us) |
+|---|---|---|
+| reltol 3e-4 | wakeup tt / ss / ff | 2.405 / 4.308 / 1.804 |
+| reltol 3e-4 | overload tt / ss / ff (2 ns cap) | 2.805 / 3.208 / 1.804 |
+| reltol 3e-4 | converter tt (2 ns cap) | 0.305 |
+| xtrtol 70 (time-step control ten times looser, Newton test unchanged) | wakeup tt / ss / ff | 0.274 / 2.207 / 3.704 |
+| default reltol, vntol 1e-7 | wakeup tt / ss / ff | 2.905 / 0.275 / 2.704 |
+| default reltol, abstol 1e-14 | wakeup tt / ss / ff | 2.005 / 2.207 / 2.904 |
+| default reltol, sparse solver instead of KLU | wakeup tt / ss / ff | 2.805 / 0.308 / 1.805 |
+| default reltol, plain capacitors for every cap_cmim | wakeup ff | 1.105 |
+| default reltol | phasegen (logic as kit gates, no XSPICE) ss / ff | 0.2537 / 0.6045, "trouble with node vddl" |
+| 5 ns step cap | residue tt | 0.061, "trouble with xwellp1" |
+| 10 ns step cap | standby (EN low) tt / ss / ff | ran / 1.0868, "trouble with node vrefp" / ran |
+
+The last step of every stop is the minimum step divided by eight (1.25e-21 s with the 1 ns cap, 2.5e-21 s with 2 ns), so it is the Newton iteration that fails at the minimum step, after a cascade of failures from a step of 0.3 to 0.6 ns. The last accepted points always show a logic edge under way: FBEN and SLOT at the end of the decision slot, at the enable the header's LOW node, the clock gate and VDDL ramping while DP and DN cross the logic bridges' input thresholds, and in the standby deck the bias block's power-on reset flipping (PORB from 3 to 138 mV in one 7.6 ns step). The node that a message names is the one that failed at the minimum step, not where the cascade began: the standby stop names vrefp with 100 nF or 1 nF on the reference pins alike. The tolerance sets where the steps fall, so the stops move from run to run with any change, which is why earlier single trials seemed to pass. Gear of first order (maxord = 1) ran the wakeup deck at ff_85C_1v32 through 2.6 us at the default tolerance, but with 25,642 time points and 90,811 iterations against 18,535 and 68,165 at reltol = 1e-4, so it costs more. A shunt capacitance on every node (cshunt 1e-15) let one early stop pass and not another.
+
+In the public source of ngspice's OSDI loader (an ngspice version other than the 45 installed here, read and not run), the compiled models are always evaluated at the last Newton iterate, while the built-in MOS models start each new time point from values extrapolated from the accepted points. If ngspice 45 does the same, a retry after a failed large step starts from the diverged iterate, and PSP has no limiting to bring it back, which would explain why no smaller step recovers. This was not shown on the installed build. Two of the stops fit it: in the sparse-solver run at ss_0C_1v08 and the xtrtol 70 run at ff_85C_1v32 (to 3.704 us) the rppd resistors of the core and the ladder warned 36 and 467 times of terminal voltages beyond their model's vmax just before the stop, voltages that the circuit never reaches at an accepted point.
+
+The cost is the PSP evaluation. A profile of the wakeup deck (perf, 0.6 us at ff_85C_1v32) put 54% of the time in PSP's evaluation, 6% in its Jacobian load and 10% in the maths library, and the matrix load is 90% of ngspice's time. The whole-circuit decks hold 709 PSP devices (phasegen 396, MDAC core 147, the logic's output buffers 64, comparators 50, bias 35), about 4.5 ms per Newton iteration, and the phasegen deck 2365, of which 1856 are the logic as kit gates. At reltol = 1e-4 the wakeup deck needs about 26,000 iterations per simulated microsecond against about 15,000 at the default, and the budget needs about 10,000 on a quiet machine and fewer under a full CI load.
+
+Fix: none. The decks keep reltol = 1e-4 and their step caps, and the CPU budget stays missed. A standby deck with a 10 ns cap read the same current at tt_27C_1v20 (0.124973 against 0.124987 uA) at 46 s against 122 s of CPU, but stopped at ss_0C_1v08, so it was not kept.
