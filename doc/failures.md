@@ -288,7 +288,7 @@ Symptom: the CI needs about 300 CPU-minutes against 180, and the whole-circuit d
 
 The last step of every stop is the minimum step divided by eight (1.25e-21 s with the 1 ns cap, 2.5e-21 s with 2 ns), so it is the Newton iteration that fails at the minimum step, after a cascade of failures from a step of 0.3 to 0.6 ns. The last accepted points always show a logic edge under way: FBEN and SLOT at the end of the decision slot, at the enable the header's LOW node, the clock gate and VDDL ramping while DP and DN cross the logic bridges' input thresholds, and in the standby deck the bias block's power-on reset flipping (PORB from 3 to 138 mV in one 7.6 ns step). The node that a message names is the one that failed at the minimum step, not where the cascade began: the standby stop names vrefp with 100 nF or 1 nF on the reference pins alike. The tolerance sets where the steps fall, so the stops move from run to run with any change, which is why earlier single trials seemed to pass. Gear of first order (maxord = 1) ran the wakeup deck at ff_85C_1v32 through 2.6 us at the default tolerance, but with 25,642 time points and 90,811 iterations against 18,535 and 68,165 at reltol = 1e-4, so it costs more. A shunt capacitance on every node (cshunt 1e-15) let one early stop pass and not another.
 
-In the public source of ngspice's OSDI loader (an ngspice version other than the 45 installed here, read and not run), the compiled models are always evaluated at the last Newton iterate, while the built-in MOS models start each new time point from values extrapolated from the accepted points. If ngspice 45 does the same, a retry after a failed large step starts from the diverged iterate, and PSP has no limiting to bring it back, which would explain why no smaller step recovers. This was not shown on the installed build. Two of the stops fit it: in the sparse-solver run at ss_0C_1v08 and the xtrtol 70 run at ff_85C_1v32 (to 3.704 us) the rppd resistors of the core and the ladder warned 36 and 467 times of terminal voltages beyond their model's vmax just before the stop, voltages that the circuit never reaches at an accepted point.
+In the public source of ngspice's OSDI loader (an ngspice version other than the 45 installed here, read and not run), the compiled models are always evaluated at the last Newton iterate, while the built-in MOS models start each new time point from values extrapolated from the accepted points. If ngspice 45 does the same, a retry after a failed large step starts from the diverged iterate, and PSP has no limiting to bring it back, which would explain why no smaller step recovers. This was not shown on the installed build. Two of the stops fit it: in the sparse-solver run at ss_0C_1v08 and the xtrtol 70 run at ff_85C_1v32 (to 3.704 us) the rppd resistors of the core and the ladder warned 36 and 467 times of terminal voltages beyond their model's vmax just before the stop, warnings that none of the runs that went through printed.
 
 The cost is the PSP evaluation. A profile of the wakeup deck (perf, 0.6 us at ff_85C_1v32) put 54% of the time in PSP's evaluation, 6% in its Jacobian load and 10% in the maths library, and the matrix load is 90% of ngspice's time. The whole-circuit decks hold 709 PSP devices (phasegen 396, MDAC core 147, the logic's output buffers 64, comparators 50, bias 35), about 4.5 ms per Newton iteration, and the phasegen deck 2365, of which 1856 are the logic as kit gates. At reltol = 1e-4 the wakeup deck needs about 26,000 iterations per simulated microsecond against about 15,000 at the default, and the budget needs about 10,000 on a quiet machine and fewer under a full CI load.
 
