@@ -96,8 +96,13 @@ read under full load is higher than on a quiet machine: the converter deck at tt
 alone on one core (the table under Simulation settings) and 2507 s here with eight runs side by side. Second,
 the whole-circuit decks run at reltol = 1e-4 because the default tolerance stops them (doc/failures.md); on
 the first build, 3 us of the converter took 377 s at reltol = 1e-4 and 196 s at the default on a quiet
-machine (the figures that the issue bringing the drawn core quotes, not rerun here). The cause of those stops
-is the lever, and it is not found yet.
+machine (the figures that the issue bringing the drawn core quotes, not rerun here). The looser settings traced
+since (doc/failures.md, "The whole-circuit decks at looser tolerances") each stopped at some corner: reltol 3e-4,
+a ten times looser step control with reltol 1e-4, tighter vntol or abstol at the default reltol, the sparse
+solver, and larger step caps. Every stop ends in failed Newton iterations down to the minimum step after a step
+of 0.3 to 0.6 ns across a logic edge, so the lever is blocked there. About 90% of ngspice's time is the
+evaluation of 709 PSP devices (2365 in the phasegen deck, with the logic as kit gates), at about 26,000 Newton
+iterations per simulated microsecond at reltol = 1e-4.
 
 ## Mismatch
 
