@@ -27,7 +27,9 @@ cl0 code0 0 20f
 clv valid 0 20f
 clt track 0 20f
 
-.option klu reltol=1e-4
+* default tolerance, with the time step held short where the logic switches
+.include edges.spice
+.option klu
 
 .control
 set num_threads=1
