@@ -134,11 +134,13 @@ V10 belong to the model and schematic work that follows and stay open here.
      - A whole-converter run took an hour, and the deck stopped with "timestep too small" at the enable
        edge unless the whole run was held at reltol = 1e-4.
      - Serious
-     - The stops were traced to the instants where the switched supply and phasegen power up and where the
-       comparators are strobed (doc/failures.md), without one device to blame, so reltol = 1e-4 stays. The
-       decks with XSPICE devices keep ngspice's default trtol (ngspice had lowered it to 1), the step cap
-       is 2 ns (1 ns in the wakeup deck), and the over-range inputs moved to their own bench, so the 16-input converter deck is
-       18.6 us long.
+     - Every stop came after a long time step across a logic edge, where Newton failed and no shorter
+       step recovered (doc/failures.md). The converter, wakeup, overload and power decks now run at
+       ngspice's default tolerance with breakpoints every 0.25 ns through the first 12 ns of each clock
+       cycle and across the enable edge (benches/edges.spice); the standby, phasegen and residue decks
+       stay at reltol = 1e-4. The decks with XSPICE devices keep ngspice's default trtol (ngspice had
+       lowered it to 1), and the over-range inputs moved to their own bench, so the 16-input converter
+       deck is 18.6 us long.
      - CPU time of every bench in doc/benches.md; the converter at tt_27C_1v20 at both settings, with the
        same codes (doc/benches.md).
    * - V2
@@ -151,10 +153,11 @@ V10 belong to the model and schematic work that follows and stay open here.
    * - V3
      - An over-range input corrupted the next code through charge left on the summing nodes and the dummy.
      - Serious
-     - RST on two switch units per side for 1.4 to 2.8 ns, the dummy plates cleared to VCM in the same
-       pulse, and the top plates of the old pair back at VCMI (P1 at LATCH) before the new pair closes.
-       The 0 V code after +/-0.45 V read 3 LSB at tt and ff after three attempts with the first OTA, and
-       9 to 11 LSB with the second OTA and the extracted core, so the row is pending (doc/failures.md).
+     - RST on two switch units per side, the dummy plates cleared to VCM in the same pulse, and the top
+       plates of the old pair back at VCMI (P1 at LATCH) before the new pair closes. With the second OTA
+       the fold nodes come back slowly from a railed cycle, so RST now lasts 2.5 to 4.1 ns (Crstoff
+       9.5 um) and the new pair closes once they are within about 150 mV. The figures of the CI run are
+       in the README; the row stays pending where it is missed (doc/failures.md).
      - Row overload_recovery on the overload bench (0 V, +0.45 V, 0 V, -0.45 V, 0 V) at every corner.
    * - V4
      - VCMI stepped 56 mV at each pair swap, and the summing-node common mode sat 120 mV off.

@@ -31,26 +31,32 @@ unity feedback).
 
 ## Simulation settings
 
-The whole-circuit decks (converter, wakeup, overload, power, standby) start from rest with uic and run at
-reltol = 1e-4. At the default tolerance ngspice stops with "timestep too small" where the switched supply and
-phasegen power up and, at some corners, where the comparators are strobed or the decision slot ends. Looser
-settings were traced for the CPU budget (reltol 3e-4, a ten times looser step control, vntol, abstol, the
-sparse solver, first-order gear, larger step caps), and each stopped at some corner (doc/failures.md). The decks with
-the co-simulated logic set `xtrtol = 7`: ngspice otherwise lowers trtol to 1 for the whole circuit as soon as
-XSPICE devices are present. Their step cap is 2 ns, and 1 ns in the wakeup deck, which stopped at ss_0C_1v08 with
-2 ns (doc/failures.md). All of them integrate with gear; the power deck also went back to gear after
-trapezoidal integration stopped it at 2.1 us.
+The whole-circuit decks (converter, wakeup, overload, power, standby) start from rest with uic and integrate
+with gear. The converter, wakeup, overload and power decks run at ngspice's default tolerance and include
+`benches/edges.spice`, whose breakpoints hold the time step at 0.25 ns or less through the first 12 ns of each
+clock cycle and across the enable edge (the power deck, with the logic as kit gates, also after the falling
+clock edge). Without them every looser setting than reltol = 1e-4 stopped with "timestep too small" at some
+corner, each time after a long step across a logic edge (doc/failures.md). The standby deck stays at
+reltol = 1e-4. The decks with the co-simulated logic set `xtrtol = 7`: ngspice otherwise lowers trtol to 1 for
+the whole circuit as soon as XSPICE devices are present. Their step cap is 2 ns, and 1 ns in the wakeup deck,
+which stopped at ss_0C_1v08 with 2 ns at reltol = 1e-4 (doc/failures.md).
 
-The two settings were compared once on the same circuit, the converter deck at tt_27C_1v20 (commit 02e2f51,
-the 16-input deck of 18.6 us), each run alone on one thread beside other work:
+The settings were compared on the converter deck at tt_27C_1v20, the 16-input deck of 18.6 us, twice. The
+first comparison ran on commit 02e2f51, each run alone on one thread beside other work. The second ran on scratch
+copies of the run folder of commit 3d109c9, whose circuit is that of d27f959, side by side with five to eight
+other ngspice runs (`ngspice -b` with `rusage all`, then `python3 -m measure.converter`):
 
-| Setting | ngspice CPU | Codes |
-|---|---|---|
-| reltol 1e-4, trtol lowered to 1, step cap 1 ns (before) | 2750 s, 174,340 accepted and 71,819 rejected time points | code_error_lsb 0.867 |
-| reltol 1e-4, xtrtol 7, step cap 2 ns (now) | about 1576 s (26 min wall at full load of one core) | code_error_lsb 0.867 |
+| Setting | ngspice CPU | Time points (accepted, rejected) | code_error_lsb |
+|---|---|---|---|
+| 02e2f51: reltol 1e-4, trtol lowered to 1, step cap 1 ns | 2750 s | 174,340, 71,819 | 0.867 |
+| 02e2f51: reltol 1e-4, xtrtol 7, step cap 2 ns | about 1576 s | | 0.867 |
+| 3d109c9: reltol 1e-4, xtrtol 7, step cap 2 ns (until commit dcdaf6a) | 2266 s | 99,311, 43,502 | 0.533 |
+| 3d109c9: default tolerance with `benches/edges.spice` (from commit dcdaf6a) | 1211 s | 73,240, 9,499 | 0.533 |
 
-Fifteen of the 16 codes were equal, and the code of +0.22196 V read 797 before and 796 now. The figure did not
-move.
+In the first comparison fifteen of the 16 codes were equal, and the code of +0.22196 V read 797 before and 796
+after. In the second, fifteen were equal again, and the code of +0.27129 V read 861 at reltol = 1e-4 and 860 at
+the default tolerance. The figure did not move (0.533326 and 0.533251 LSB). The Newton iterations fell from
+542,819 to 309,172.
 
 ## CPU time
 

@@ -152,6 +152,12 @@ Attempt 3: P1, and with it the top-plate switches, comes back at LATCH instead o
 
 What is left, from a rerun of `benches/overload_core.sp` at tt_27C_1v20 with the core nodes saved (-2.54 mV, 3.3 LSB): the summing nodes are within 0.4 mV and pair B's top plates within 1 mV when pair A closes, yet the charge across A's capacitors settles 2.55 fC away from the first transfer, 1.4 fC of it gained during the RST pulse. Pair A's top plates are sampled at the C9 edge while the summing nodes are still 281 mV apart, and each top plate is joined to its summing node by the off summing switch (its PMOS n-well on ATP, its drain on SUMP, about 6 fF). When RST pulls the summing nodes together, that capacitance pushes about 1.7 fC into A's floating plates, and A carries it into the transfer. In a diagnostic copy of the core with the well of A's summing switches on VDD, the error fell to -0.76 mV (1.0 LSB). The remainder matches the input pair's gate-drain capacitance, with the fold nodes still 47 mV apart at closing because the OTA output is still railed then. The next step is to open pair A's top plates for the input only after RST has cleared the summing nodes (C9 tracks VIN, so its sampling edge can move into the gap), or to keep the residue off the rails.
 
+Later, with the second OTA (V2) and the extracted core, the row read 9, 10 and 11 LSB at tt_27C_1v20, ss_0C_1v08 and ff_85C_1v32 in the clean-clone run of d5da98e. The core bench shows the same settled error on its own: +7.20, +7.36 and +8.63 mV (9.2, 9.4 and 11.1 LSB) for the 0 V transfer after +0.45 V, with the summing nodes within 0.02 mV from 80 ns on.
+
+Cause: the OTA is still coming back from the railed C9 when pair A closes. In that cycle the input pair steers the whole tail into the FN side, which the 50 uA fold source cannot carry, so FN collapses to 0.19 V and its booster drives GPN to VDD, cutting off that PMOS cascode. FN recovers only once RST equalizes the inputs, at about 0.3 V/ns, so the fold nodes were still 450 mV apart when ASUM closed at tt_27C_1v20 (against 0.2 mV in the first transfer), and the floating summing nodes drifted about 10 mV between the end of RST and ASUM. Zero-volt sources in series with the input-pair gates and A's summing switches (scratch copy of the core bench with every node saved from 900 ns) counted +7.11 fC into the input-pair gates from ASUM closing to 90 ns, against +0.04 fC in the first transfer, which is 7.1 mV of the 7.2 mV on about 1 pF per side; A's off summing switch added -1.15 fC as before. With the first OTA the fold nodes had been only 47 mV apart at closing.
+
+Attempt 4: Crstoff from 6.5 to 9.5 um, so RST lasts 2.8 ns at tt_27C_1v20 and 4.1 ns at ss_0C_1v08 (1.5 and 2.1 ns before) and CLOSE follows it, and the fold nodes are 155, 125 and 140 mV apart when ASUM closes (tt, ss, ff). Amplify is shorter by the added RST time, and the residue row, read 45 ns after closing, loses nothing. On commit 3d109c9 with this change, with the extracted core and at reltol = 1e-4 (`signoff sim signoff/ascycle.toml BENCH --corner CORNER` in a scratch worktree), the core bench read +0.82, +0.78 and +2.04 mV (1.05, 1.00 and 2.61 LSB), the overload bench read codes 513, 1023, 514, 0, 515 (tt, error_lsb 2), 512, 1023, 513, 0, 509 (ss, 3) and 513, 1023, 515, 0, 514 (ff, 2), the residue error at tt_27C_1v20 1.334 mV against 1.488, and the phasegen bench at tt_27C_1v20 rst_width 2.84 ns, gap 1.36 ns and no state errors. The row is still missed at ss_0C_1v08, by the 0 V code after -0.45 V, which the core bench (only +0.45 V) does not show and which is not traced yet. Starting RST at SLOT instead of LATCH read -0.59 mV (0.75 LSB) at tt in the core bench without closing later, but it puts RST within a gate delay of the feedback pair's release and was not kept. The cure is an OTA whose fold node does not collapse while the output is railed, or a residue kept off the rails (V2).
+
 Fix: RST drives two units per side and lasts 1.4 ns at ff_85C_1v32, 2.1 ns at ss_0C_1v08 and 2.8 ns at ss_85C_1v08 (`benches/phasegen.sp`). Two more units clear the dummy plates to VCM, and the top plates return at LATCH. A RST pulse that starts at LATCH makes the gap between feedback pairs 3.4 to 6.9 ns, against 1.3 to 2.5 ns before, which shortens amplify by as much. The same timing also removed most of the residue error that the residue note above left open, which was the old pair's summing-node error handed on in the same way: `signoff sim signoff/ascycle.toml residue` read 0.72 mV at tt_27C_1v20 on 12f7483 and now reads 0.069 mV at tt_27C_1v20, 0.166 mV at ss_0C_1v08 and 0.081 mV at ff_85C_1v32.
 
 Later: with the second OTA (V2) and the core on its extraction, the whole run of commit 297ed50 read error_lsb 10 at ss_0C_1v08 and 9 at tt_27C_1v20 and ff_85C_1v32, and the clean-clone run of commit d5da98e read 9, 10 and 11. The cause of the rise from 3 LSB has not been traced in waveforms yet; the row stays in signoff/pending with these figures.
@@ -292,4 +298,4 @@ In the public source of ngspice's OSDI loader (an ngspice version other than the
 
 The cost is the PSP evaluation. A profile of the wakeup deck (perf, 0.6 us at ff_85C_1v32) put 54% of the time in PSP's evaluation, 6% in its Jacobian load and 10% in the maths library, and the matrix load is 90% of ngspice's time. The whole-circuit decks hold 709 PSP devices (phasegen 396, MDAC core 147, the logic's output buffers 64, comparators 50, bias 35), about 4.5 ms per Newton iteration, and the phasegen deck 2365, of which 1856 are the logic as kit gates. At reltol = 1e-4 the wakeup deck needs about 26,000 iterations per simulated microsecond against about 15,000 at the default, and the budget needs about 10,000 on a quiet machine and fewer under a full CI load.
 
-Fix: none. The decks keep reltol = 1e-4 and their step caps, and the CPU budget stays missed. A standby deck with a 10 ns cap read the same current at tt_27C_1v20 (0.124973 against 0.124987 uA) at 46 s against 122 s of CPU, but stopped at ss_0C_1v08, so it was not kept.
+Fix: since every stop begins with a long step across a logic edge, the decks now hold the step short only there. `benches/edges.spice` places a breakpoint every 0.25 ns through the first 12 ns of each clock cycle and across the enable edge (sources that drive only their own resistors), and the converter, wakeup, overload and power decks run at ngspice's default tolerance with it. The power deck, whose logic is kit gates, also gets a window after the falling clock edge, because without it the deck stopped 0.5 ns after the falling edge at 1.25 us. In scratch copies of the run folders of commit 3d109c9, with up to eight runs on the machine, the wakeup deck ran through at all three corners in 565, 549 and 579 s (tt, ss, ff) with 17,000 Newton iterations per simulated microsecond against 26,000, and read wakeup_us 2.731, 3.031 and 2.631 and vcmi_settle_mv 0.044, 0.074 and 0.051. The overload deck ran at ss_0C_1v08 and ff_85C_1v32 in 490 and 474 s and read error_lsb 10 and 11, as before. The converter at tt_27C_1v20 took 1211 s and read code_error_lsb 0.533 (doc/benches.md compares its codes with the old setting), and the power deck 879 s and 0.602 mW against 0.601. The standby deck keeps reltol = 1e-4 and its 1 ns cap: with a 10 ns cap it read the same current at tt_27C_1v20 (0.124973 against 0.124987 uA) at 46 s against 122 s of CPU, but stopped at ss_0C_1v08 where the bias block's power-on reset flips, which no clock window covers. The phasegen and residue decks were not changed.
