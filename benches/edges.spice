@@ -1,6 +1,6 @@
 * Step control for the whole-circuit decks at ngspice's default tolerance. These sources drive only their own
 * resistors. Each corner of their waveforms is a breakpoint, which keeps the time step at 0.25 ns or less
-* through the first 12 ns of every clock cycle, where phasegen, the comparators and the logic switch, and
+* through the first 20 ns of every clock cycle, where phasegen, the comparators and the logic switch, and
 * across the enable edge, and restarts it 0.5 ns ahead of each clock edge. With longer steps across those
 * edges Newton fails and the run stops with "timestep too small" (doc/failures.md).
 
@@ -9,7 +9,11 @@ vedges edges 0 pwl(
 + 2.5n 0 2.75n 1 3n 0 3.25n 1 3.5n 0 3.75n 1 4n 0 4.25n 1 4.5n 0 4.75n 1
 + 5n 0 5.25n 1 5.5n 0 5.75n 1 6n 0 6.25n 1 6.5n 0 6.75n 1 7n 0 7.25n 1
 + 7.5n 0 7.75n 1 8n 0 8.25n 1 8.5n 0 8.75n 1 9n 0 9.25n 1 9.5n 0 9.75n 1
-+ 10n 0 10.25n 1 10.5n 0 10.75n 1 11n 0 11.25n 1 11.5n 0 11.75n 1 12n 0 99.5n 0 100n 0
++ 10n 0 10.25n 1 10.5n 0 10.75n 1 11n 0 11.25n 1 11.5n 0 11.75n 1 12n 0 12.25n 1
++ 12.5n 0 12.75n 1 13n 0 13.25n 1 13.5n 0 13.75n 1 14n 0 14.25n 1 14.5n 0 14.75n 1
++ 15n 0 15.25n 1 15.5n 0 15.75n 1 16n 0 16.25n 1 16.5n 0 16.75n 1 17n 0 17.25n 1
++ 17.5n 0 17.75n 1 18n 0 18.25n 1 18.5n 0 18.75n 1 19n 0 19.25n 1 19.5n 0 19.75n 1
++ 20n 0 99.5n 0 100n 0
 + ) r=0
 redges edges 0 1k
 

@@ -31,19 +31,7 @@ clt track 0 20f
 * sampling edge comes about 1.9 us after the start at tt_27C_1v20). The reference sources
 * sit behind 10 ohm and 100 nF, so their average is what the pins draw.
 
-* default tolerance, with the time step held short where the logic switches; the logic as kit gates
-* also switches at the falling clock edge (the latches of its flip-flops), so that edge has its own window
-.include edges.spice
-vfalling falling 0 pwl(
-+ 0 0 49.5n 0 50n 0 50.25n 1 50.5n 0 50.75n 1 51n 0 51.25n 1 51.5n 0 51.75n 1
-+ 52n 0 52.25n 1 52.5n 0 52.75n 1 53n 0 53.25n 1 53.5n 0 53.75n 1 54n 0 54.25n 1
-+ 54.5n 0 54.75n 1 55n 0 55.25n 1 55.5n 0 55.75n 1 56n 0 56.25n 1 56.5n 0 56.75n 1
-+ 57n 0 57.25n 1 57.5n 0 57.75n 1 58n 0 58.25n 1 58.5n 0 58.75n 1 59n 0 59.25n 1
-+ 59.5n 0 59.75n 1 60n 0 60.25n 1 60.5n 0 60.75n 1 61n 0 61.25n 1 61.5n 0 61.75n 1
-+ 62n 0 100n 0
-+ ) r=0
-rfalling falling 0 1k
-.option klu
+.option klu reltol=1e-4
 
 .control
 set num_threads=1
