@@ -32,12 +32,12 @@ unity feedback).
 ## Simulation settings
 
 The whole-circuit decks (converter, wakeup, overload, power, standby) start from rest with uic and integrate
-with gear. The converter, wakeup, overload and power decks run at ngspice's default tolerance and include
-`benches/edges.spice`, whose breakpoints hold the time step at 0.25 ns or less through the first 12 ns of each
-clock cycle and across the enable edge (the power deck, with the logic as kit gates, also after the falling
-clock edge). Without them every looser setting than reltol = 1e-4 stopped with "timestep too small" at some
-corner, each time after a long step across a logic edge (doc/failures.md). The standby deck stays at
-reltol = 1e-4. The decks with the co-simulated logic set `xtrtol = 7`: ngspice otherwise lowers trtol to 1 for
+with gear. The converter, wakeup and overload decks run at ngspice's default tolerance and include
+`benches/edges.spice`, whose breakpoints hold the time step at 0.25 ns or less through the first 20 ns of each
+clock cycle and across the enable edge. Without them every looser setting than reltol = 1e-4 stopped with
+"timestep too small" at some corner, each time after a long step across a logic edge (doc/failures.md). The
+power and standby decks, with the logic as kit gates, stay at reltol = 1e-4: with the same windows and one
+after the falling clock edge, the power deck stopped in a CI run that was stopped part way. The decks with the co-simulated logic set `xtrtol = 7`: ngspice otherwise lowers trtol to 1 for
 the whole circuit as soon as XSPICE devices are present. Their step cap is 2 ns, and 1 ns in the wakeup deck,
 which stopped at ss_0C_1v08 with 2 ns at reltol = 1e-4 (doc/failures.md).
 
