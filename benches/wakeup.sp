@@ -27,9 +27,7 @@ cl0 code0 0 20f
 clv valid 0 20f
 clt track 0 20f
 
-* default tolerance, with the time step held short where the logic switches
-.include edges.spice
-.option klu
+.option klu reltol=1e-4
 
 .control
 set num_threads=1
