@@ -135,10 +135,8 @@ V10 belong to the model and schematic work that follows and stay open here.
        edge unless the whole run was held at reltol = 1e-4.
      - Serious
      - Every stop came after a long time step across a logic edge, where Newton failed and no shorter
-       step recovered (doc/failures.md). The converter, wakeup and overload decks now run at ngspice's
-       default tolerance with breakpoints every 0.25 ns through the first 20 ns of each clock cycle and
-       across the enable edge (benches/edges.spice); the power, standby, phasegen and residue decks stay
-       at reltol = 1e-4. The decks with XSPICE devices keep ngspice's default trtol (ngspice had
+       step recovered (doc/failures.md), so reltol = 1e-4 stays. Breakpoint windows that hold the step
+       short after the clock edges halve the Newton iterations, but are not yet shown on every corner. The decks with XSPICE devices keep ngspice's default trtol (ngspice had
        lowered it to 1), and the over-range inputs moved to their own bench, so the 16-input converter
        deck is 18.6 us long.
      - CPU time of every bench in doc/benches.md; the converter at tt_27C_1v20 at both settings, with the

@@ -31,15 +31,15 @@ unity feedback).
 
 ## Simulation settings
 
-The whole-circuit decks (converter, wakeup, overload, power, standby) start from rest with uic and integrate
-with gear. The converter, wakeup and overload decks run at ngspice's default tolerance and include
-`benches/edges.spice`, whose breakpoints hold the time step at 0.25 ns or less through the first 20 ns of each
-clock cycle and across the enable edge. Without them every looser setting than reltol = 1e-4 stopped with
-"timestep too small" at some corner, each time after a long step across a logic edge (doc/failures.md). The
-power and standby decks, with the logic as kit gates, stay at reltol = 1e-4: with the same windows and one
-after the falling clock edge, the power deck stopped in a CI run that was stopped part way. The decks with the co-simulated logic set `xtrtol = 7`: ngspice otherwise lowers trtol to 1 for
-the whole circuit as soon as XSPICE devices are present. Their step cap is 2 ns, and 1 ns in the wakeup deck,
-which stopped at ss_0C_1v08 with 2 ns at reltol = 1e-4 (doc/failures.md).
+The whole-circuit decks (converter, wakeup, overload, power, standby) start from rest with uic, integrate with
+gear and run at reltol = 1e-4. At the default tolerance ngspice stops with "timestep too small" after a long
+step across a logic edge: where the switched supply and phasegen power up, where the decision slot ends, and
+after the falling clock edge. Breakpoint windows that hold the step at 0.25 ns through the first 20 ns of each
+clock cycle let the wakeup deck run at all three corners at the default tolerance with about half the Newton
+iterations, but in CI the converter and wakeup decks still stopped after the falling edge, so they are not used
+yet (doc/failures.md). The decks with the co-simulated logic set `xtrtol = 7`: ngspice otherwise lowers trtol
+to 1 for the whole circuit as soon as XSPICE devices are present. Their step cap is 2 ns, and 1 ns in the
+wakeup deck, which stopped at ss_0C_1v08 with 2 ns (doc/failures.md).
 
 The settings were compared on the converter deck at tt_27C_1v20, the 16-input deck of 18.6 us, twice. The
 first comparison ran on commit 02e2f51, each run alone on one thread beside other work. The second ran on scratch
@@ -50,8 +50,8 @@ other ngspice runs (`ngspice -b` with `rusage all`, then `python3 -m measure.con
 |---|---|---|---|
 | 02e2f51: reltol 1e-4, trtol lowered to 1, step cap 1 ns | 2750 s | 174,340, 71,819 | 0.867 |
 | 02e2f51: reltol 1e-4, xtrtol 7, step cap 2 ns | about 1576 s | | 0.867 |
-| 3d109c9: reltol 1e-4, xtrtol 7, step cap 2 ns (until commit dcdaf6a) | 2266 s | 99,311, 43,502 | 0.533 |
-| 3d109c9: default tolerance with `benches/edges.spice` (from commit dcdaf6a) | 1211 s | 73,240, 9,499 | 0.533 |
+| 3d109c9: reltol 1e-4, xtrtol 7, step cap 2 ns (the decks' setting) | 2266 s | 99,311, 43,502 | 0.533 |
+| 3d109c9: default tolerance with 12 ns step windows (commit dcdaf6a, not kept) | 1211 s | 73,240, 9,499 | 0.533 |
 
 In the first comparison fifteen of the 16 codes were equal, and the code of +0.22196 V read 797 before and 796
 after. In the second, fifteen were equal again, and the code of +0.27129 V read 861 at reltol = 1e-4 and 860 at

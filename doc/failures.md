@@ -298,6 +298,8 @@ In the public source of ngspice's OSDI loader (an ngspice version other than the
 
 The cost is the PSP evaluation. A profile of the wakeup deck (perf, 0.6 us at ff_85C_1v32) put 54% of the time in PSP's evaluation, 6% in its Jacobian load and 10% in the maths library, and the matrix load is 90% of ngspice's time. The whole-circuit decks hold 709 PSP devices (phasegen 396, MDAC core 147, the logic's output buffers 64, comparators 50, bias 35), about 4.5 ms per Newton iteration, and the phasegen deck 2365, of which 1856 are the logic as kit gates. At reltol = 1e-4 the wakeup deck needs about 26,000 iterations per simulated microsecond against about 15,000 at the default, and the budget needs about 10,000 on a quiet machine and fewer under a full CI load.
 
-Fix: since every stop begins with a long step across a logic edge, the decks now hold the step short only there. `benches/edges.spice` places a breakpoint every 0.25 ns through the first 12 ns (now 20 ns) of each clock cycle and across the enable edge (sources that drive only their own resistors), and the converter, wakeup and overload decks run at ngspice's default tolerance with it. In scratch copies of the run folders of commit 3d109c9, with up to eight runs on the machine, the wakeup deck ran through at all three corners in 565, 549 and 579 s (tt, ss, ff) with 17,000 Newton iterations per simulated microsecond against 26,000, and read wakeup_us 2.731, 3.031 and 2.631 and vcmi_settle_mv 0.044, 0.074 and 0.051. The overload deck ran at ss_0C_1v08 and ff_85C_1v32 in 490 and 474 s and read error_lsb 10 and 11, as before. The converter at tt_27C_1v20 took 1211 s and read code_error_lsb 0.533 (doc/benches.md compares its codes with the old setting). The power deck, whose logic is kit gates, stopped 0.5 ns after the falling clock edge at 1.25 us with the same windows, and ran through with a second window after the falling edge (879 s, 0.602 mW against 0.601).
+Attempt (step windows): since every stop begins with a long step across a logic edge, the decks held the step short only there. A bench include (`benches/edges.spice`, removed again in commit 2eefa48) placed a breakpoint every 0.25 ns through the first 12 ns (later 20 ns) of each clock cycle and across the enable edge (sources that drive only their own resistors), and the converter, wakeup and overload decks ran at ngspice's default tolerance with it. In scratch copies of the run folders of commit 3d109c9, with up to eight runs on the machine, the wakeup deck ran through at all three corners in 565, 549 and 579 s (tt, ss, ff) with 17,000 Newton iterations per simulated microsecond against 26,000, and read wakeup_us 2.731, 3.031 and 2.631 and vcmi_settle_mv 0.044, 0.074 and 0.051. The overload deck ran at ss_0C_1v08 and ff_85C_1v32 in 490 and 474 s and read error_lsb 10 and 11, as before. The converter at tt_27C_1v20 took 1211 s and read code_error_lsb 0.533 (doc/benches.md compares its codes with the old setting). The power deck, whose logic is kit gates, stopped 0.5 ns after the falling clock edge at 1.25 us with the same windows, and ran through with a second window after the falling edge (879 s, 0.602 mW against 0.601).
 
-Once Crstoff grew to 9.5 um (over-range recovery, attempt 4), RST ends and the new pair closes up to 16 ns after the clock edge at ss_0C_1v08. The clean-clone CI run of commit 3e8121e, which was stopped part way, then saw the converter, wakeup and overload decks stop at ss_0C_1v08 at 0.614 us, 14 ns after a clock edge and past the 12 ns window, and the power deck with its falling-edge window stop at 0.798 us at tt_27C_1v20 ("trouble with node vrefp"). The windows now cover the first 20 ns of each cycle, and the power deck is back at reltol = 1e-4. The standby deck keeps reltol = 1e-4 and its 1 ns cap: with a 10 ns cap it read the same current at tt_27C_1v20 (0.124973 against 0.124987 uA) at 46 s against 122 s of CPU, but stopped at ss_0C_1v08 where the bias block's power-on reset flips, which no clock window covers. The phasegen and residue decks were not changed.
+Once Crstoff grew to 9.5 um (over-range recovery, attempt 4), RST ends and the new pair closes up to 16 ns after the clock edge at ss_0C_1v08. The clean-clone CI run of commit 3e8121e, which was stopped part way, then saw the converter, wakeup and overload decks stop at ss_0C_1v08 at 0.614 us, 14 ns after a clock edge and past the 12 ns window, and the power deck with its falling-edge window stop at 0.798 us at tt_27C_1v20 ("trouble with node vrefp"). With windows over the first 20 ns of each cycle and the power deck back at reltol = 1e-4, the next clean-clone CI run (commit 351e318, also stopped part way) saw the converter deck stop at ss_0C_1v08 at 3.458 us and the wakeup deck at tt_27C_1v20 at 4.955 us, 8 and 5 ns after a falling clock edge, where CLKG falls and phasegen's delay chain recharges stage by stage. So every stretch in which the logic switches needs its window, after the falling edge too, and such a deck has not been run yet.
+
+Fix: none yet. The whole-circuit decks are back at reltol = 1e-4 (commit 2eefa48), and the CPU budget stays missed. The next step is windows after both clock edges (and across the enable edge and any power-on reset), run on every corner of the converter, wakeup, overload and power decks before CI; at about half the Newton iterations of reltol = 1e-4 they are the lever that was found. The standby deck keeps reltol = 1e-4 and its 1 ns cap: with a 10 ns cap it read the same current at tt_27C_1v20 (0.124973 against 0.124987 uA) at 46 s against 122 s of CPU, but stopped at ss_0C_1v08 where the bias block's power-on reset flips, which no clock window covers. The phasegen and residue decks were not changed.
