@@ -60,53 +60,57 @@ the default tolerance. The figure did not move (0.533326 and 0.533251 LSB). The 
 
 ## CPU time
 
-From the clean-clone run of `.ci/run` on commit d27f959 (2026-12-23, empty HOME, 8 cores, `make test` with 8
+From the clean-clone run of `.ci/run` on commit aaaebad (2026-12-23, empty HOME, 8 cores, `make test` with 8
 jobs), which ended SIGNOFF PASS for mdac_core and SIGNOFF OPEN for ascycle. The script's own line read "CI CPU
-time: 18209.759 s user, 35.136 s system, 2643.320 s wall": 304 CPU-minutes in all, in 44 minutes. The ngspice
+time: 15863.004 s user, 34.483 s system, 2279.519 s wall": 265 CPU-minutes in all, in 38 minutes. The ngspice
 CPU of each run was read from /proc every second while the run went on (user and system time of each ngspice
 process), so a run's last second may be missing; the runs of the planted fault are summed on their own line.
+Nothing else ran on the machine during that run.
 
 | Bench | tt_27C_1v20 (s) | ss_0C_1v08 (s) | ff_85C_1v32 (s) | CPU-minutes |
 |---|---|---|---|---|
-| converter | 2507 | 2593 | 2480 | 126.3 |
-| wakeup | 1131 | 1114 | 1069 | 55.2 |
-| overload | 968 | 941 | 918 | 47.1 |
-| phasegen | 519 | 564 | 544 | 27.1 |
-| power | 1373 | | | 22.9 |
-| residue | 221 | 222 | 195 | 10.6 |
-| standby | 172 | 160 | 195 | 8.8 |
-| loop | 42 | 57 | 40 | 2.3 |
-| ota | 25 | 24 | 22 | 1.2 |
-| startup | 7 | 5 | 4 | 0.3 |
-| core_loop (mdac_core) | 2 | 4 | 2 | 0.1 |
+| converter | 2190 | 2231 | 2128 | 109.1 |
+| wakeup | 891 | 913 | 878 | 44.7 |
+| overload | 786 | 797 | 814 | 40.0 |
+| phasegen | 524 | 576 | 548 | 27.5 |
+| power | 1302 | | | 21.7 |
+| residue | 204 | 212 | 166 | 9.7 |
+| standby | 132 | 128 | 139 | 6.6 |
+| loop | 38 | 49 | 36 | 2.0 |
+| ota | 30 | 24 | 24 | 1.3 |
+| startup | 5 | 5 | 4 | 0.2 |
+| core_loop (mdac_core) | 3 | 2 | 2 | 0.1 |
 | planted fault (startup, three corners) | | | | 0.3 |
-| ngspice in all | | | | 302.2 |
+| ngspice in all | | | | 263.2 |
 | the rest: build, unit tests, DRC, LVS, extraction, logic bench, signoff itself | | | | about 2 |
 
 Against the budget of the issue that brought the drawn core, by its lines:
 
 | Runs | Budget (CPU-minutes) | This run |
 |---|---|---|
-| converter, 3 corners (the model's block runs still to come) | 50 | 126.3 |
-| wakeup and overload, 3 corners each | 35 | 102.3 |
-| power at tt, logic as gates | 10 | 22.9 |
-| standby, residue, loop, startup, phasegen and ota rows | 20 | 50.3 |
+| converter, 3 corners (the model's block runs still to come) | 50 | 109.1 |
+| wakeup and overload, 3 corners each | 35 | 84.7 |
+| power at tt, logic as gates | 10 | 21.7 |
+| standby, residue, loop, startup, phasegen and ota rows | 20 | 47.3 |
 | model_mc (not built yet) | 30 | 0 |
 | mdac_core: DRC, LVS, extraction, core_loop | 10 | under 1 |
 | flow, logic, planted faults | 15 | under 1 |
 | build | 10 | about 1 |
-| whole CI | 180 | 304 |
+| whole CI | 180 | 265 |
 
 The budget is missed by a wide margin, and that stays open. Two things are known about it. First, CPU time
 read under full load is higher than on a quiet machine: the converter deck at tt_27C_1v20 took about 1576 s
-alone on one core (the table under Simulation settings) and 2507 s here with eight runs side by side. Second,
+alone on one core on commit 02e2f51 (the table under Simulation settings) and 2128 to 2231 s here with eight runs
+side by side. Second,
 the whole-circuit decks run at reltol = 1e-4 because the default tolerance stops them (doc/failures.md); on
 the first build, 3 us of the converter took 377 s at reltol = 1e-4 and 196 s at the default on a quiet
 machine (the figures that the issue bringing the drawn core quotes, not rerun here). The looser settings traced
 since (doc/failures.md, "The whole-circuit decks at looser tolerances") each stopped at some corner: reltol 3e-4,
 a ten times looser step control with reltol 1e-4, tighter vntol or abstol at the default reltol, the sparse
 solver, and larger step caps. Every stop ends in failed Newton iterations down to the minimum step after a step
-of 0.3 to 0.6 ns across a logic edge, so the lever is blocked there. About 90% of ngspice's time is the
+of 0.3 to 0.6 ns across a logic edge. Breakpoint windows that keep the step short after the clock edges ran
+the wakeup deck at all three corners with about half the Newton iterations and the same figures, but the CI
+runs that used them were stopped after stops past the windows, so that lever is the next step. About 90% of ngspice's time is the
 evaluation of 709 PSP devices (2365 in the phasegen deck, with the logic as kit gates), at about 26,000 Newton
 iterations per simulated microsecond at reltol = 1e-4.
 
