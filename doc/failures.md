@@ -156,7 +156,7 @@ Later, with the second OTA (V2) and the extracted core, the row read 9, 10 and 1
 
 Cause: the OTA is still coming back from the railed C9 when pair A closes. In that cycle the input pair steers the whole tail into the FN side, which the 50 uA fold source cannot carry, so FN collapses to 0.19 V and its booster drives GPN to VDD, cutting off that PMOS cascode. FN recovers only once RST equalizes the inputs, at about 0.3 V/ns, so the fold nodes were still 450 mV apart when ASUM closed at tt_27C_1v20 (against 0.2 mV in the first transfer), and the floating summing nodes drifted about 10 mV between the end of RST and ASUM. Zero-volt sources in series with the input-pair gates and A's summing switches (scratch copy of the core bench with every node saved from 900 ns) counted +7.11 fC into the input-pair gates from ASUM closing to 90 ns, against +0.04 fC in the first transfer, which is 7.1 mV of the 7.2 mV on about 1 pF per side; A's off summing switch added -1.15 fC as before. With the first OTA the fold nodes had been only 47 mV apart at closing.
 
-Attempt 4: Crstoff from 6.5 to 9.5 um, so RST lasts 2.8 ns at tt_27C_1v20 and 4.1 ns at ss_0C_1v08 (1.5 and 2.1 ns before) and CLOSE follows it, and the fold nodes are 155, 125 and 140 mV apart when ASUM closes (tt, ss, ff). Amplify is shorter by the added RST time, and the residue row, read 45 ns after closing, loses nothing. On commit 3d109c9 with this change, with the extracted core and at reltol = 1e-4 (`signoff sim signoff/ascycle.toml BENCH --corner CORNER` in a scratch worktree), the core bench read +0.82, +0.78 and +2.04 mV (1.05, 1.00 and 2.61 LSB), the overload bench read codes 513, 1023, 514, 0, 515 (tt, error_lsb 2), 512, 1023, 513, 0, 509 (ss, 3) and 513, 1023, 515, 0, 514 (ff, 2), the residue error at tt_27C_1v20 1.334 mV against 1.488, and the phasegen bench at tt_27C_1v20 rst_width 2.84 ns, gap 1.36 ns and no state errors. The row is still missed at ss_0C_1v08, by the 0 V code after -0.45 V, which the core bench (only +0.45 V) does not show and which is not traced yet. Starting RST at SLOT instead of LATCH read -0.59 mV (0.75 LSB) at tt in the core bench without closing later, but it puts RST within a gate delay of the feedback pair's release and was not kept. The cure is an OTA whose fold node does not collapse while the output is railed, or a residue kept off the rails (V2).
+Attempt 4: Crstoff from 6.5 to 9.5 um, so RST lasts 2.8 ns at tt_27C_1v20 and 4.1 ns at ss_0C_1v08 (1.5 and 2.1 ns before) and CLOSE follows it, and the fold nodes are 155, 125 and 140 mV apart when ASUM closes (tt, ss, ff). Amplify is shorter by the added RST time, and the residue row, read 45 ns after closing, loses nothing. On commit 3d109c9 with this change, with the extracted core and at reltol = 1e-4 (`signoff sim signoff/ascycle.toml BENCH --corner CORNER` in a scratch worktree), the core bench read +0.82, +0.78 and +2.04 mV (1.05, 1.00 and 2.61 LSB), the overload bench read codes 513, 1023, 514, 0, 515 (tt, error_lsb 2), 512, 1023, 513, 0, 509 (ss, 3) and 513, 1023, 515, 0, 514 (ff, 2), the residue error at tt_27C_1v20 1.334 mV against 1.488, and the phasegen bench at tt_27C_1v20 rst_width 2.84 ns, gap 1.36 ns and no state errors. The row is still missed at ss_0C_1v08, by the 0 V code after -0.45 V, which the core bench (only +0.45 V) does not show and which is not traced yet. Starting RST at SLOT instead of LATCH read -0.59 mV (0.75 LSB) at tt in the core bench without closing later, but it puts RST within a gate delay of the feedback pair's release and was not kept. In the clean-clone run of commit aaaebad the row read 2, 3 and 2 LSB (tt, ss, ff), dc_codes 0.733, 0.600 and 0.993 LSB, and the residue error 1.33, 23.8 and 1.44 mV. The cure is an OTA whose fold node does not collapse while the output is railed, or a residue kept off the rails (V2).
 
 Fix: RST drives two units per side and lasts 1.4 ns at ff_85C_1v32, 2.1 ns at ss_0C_1v08 and 2.8 ns at ss_85C_1v08 (`benches/phasegen.sp`). Two more units clear the dummy plates to VCM, and the top plates return at LATCH. A RST pulse that starts at LATCH makes the gap between feedback pairs 3.4 to 6.9 ns, against 1.3 to 2.5 ns before, which shortens amplify by as much. The same timing also removed most of the residue error that the residue note above left open, which was the old pair's summing-node error handed on in the same way: `signoff sim signoff/ascycle.toml residue` read 0.72 mV at tt_27C_1v20 on 12f7483 and now reads 0.069 mV at tt_27C_1v20, 0.166 mV at ss_0C_1v08 and 0.081 mV at ff_85C_1v32.
 
