@@ -136,11 +136,12 @@ V10 belong to the model and schematic work that follows and stay open here.
      - Serious
      - Every stop came after a long time step across a logic edge, where Newton failed and no shorter
        step recovered (doc/failures.md), so reltol = 1e-4 stays. Breakpoint windows that hold the step
-       short after the clock edges halve the Newton iterations, but are not yet shown on every corner. The decks with XSPICE devices keep ngspice's default trtol (ngspice had
+       short after the clock edges save a third to two fifths of the Newton iterations, but are not yet
+       shown on every corner. The decks with XSPICE devices keep ngspice's default trtol (ngspice had
        lowered it to 1), and the over-range inputs moved to their own bench, so the 16-input converter
        deck is 18.6 us long.
      - CPU time of every bench in doc/benches.md; the converter at tt_27C_1v20 at both settings, with the
-       same codes (doc/benches.md).
+       same code error and one code of 16 apart by 1 LSB (doc/benches.md).
    * - V2
      - The residue error at the slow corner was gain lost at full-scale output.
      - Serious

@@ -35,8 +35,8 @@ The whole-circuit decks (converter, wakeup, overload, power, standby) start from
 gear and run at reltol = 1e-4. At the default tolerance ngspice stops with "timestep too small" after a long
 step across a logic edge: where the switched supply and phasegen power up, where the decision slot ends, and
 after the falling clock edge. Breakpoint windows that hold the step at 0.25 ns through the first 20 ns of each
-clock cycle let the wakeup deck run at all three corners at the default tolerance with about half the Newton
-iterations, but in CI the converter and wakeup decks still stopped after the falling edge, so they are not used
+clock cycle let the wakeup deck run at all three corners at the default tolerance with about a third fewer
+Newton iterations, but in CI the converter and wakeup decks still stopped after the falling edge, so they are not used
 yet (doc/failures.md). The decks with the co-simulated logic set `xtrtol = 7`: ngspice otherwise lowers trtol
 to 1 for the whole circuit as soon as XSPICE devices are present. Their step cap is 2 ns, and 1 ns in the
 wakeup deck, which stopped at ss_0C_1v08 with 2 ns (doc/failures.md).
@@ -100,16 +100,15 @@ Against the budget of the issue that brought the drawn core, by its lines:
 
 The budget is missed by a wide margin, and that stays open. Two things are known about it. First, CPU time
 read under full load is higher than on a quiet machine: the converter deck at tt_27C_1v20 took about 1576 s
-alone on one core on commit 02e2f51 (the table under Simulation settings) and 2128 to 2231 s here with eight runs
-side by side. Second,
-the whole-circuit decks run at reltol = 1e-4 because the default tolerance stops them (doc/failures.md); on
+alone on one core on commit 02e2f51 (the table under Simulation settings) and 2190 s here with eight runs side
+by side. Second, the whole-circuit decks run at reltol = 1e-4 because the default tolerance stops them (doc/failures.md); on
 the first build, 3 us of the converter took 377 s at reltol = 1e-4 and 196 s at the default on a quiet
 machine (the figures that the issue bringing the drawn core quotes, not rerun here). The looser settings traced
 since (doc/failures.md, "The whole-circuit decks at looser tolerances") each stopped at some corner: reltol 3e-4,
 a ten times looser step control with reltol 1e-4, tighter vntol or abstol at the default reltol, the sparse
 solver, and larger step caps. Every stop ends in failed Newton iterations down to the minimum step after a step
 of 0.3 to 0.6 ns across a logic edge. Breakpoint windows that keep the step short after the clock edges ran
-the wakeup deck at all three corners with about half the Newton iterations and the same figures, but the CI
+the wakeup deck at all three corners with about a third fewer Newton iterations and the same figures, but the CI
 runs that used them were stopped after stops past the windows, so that lever is the next step. About 90% of ngspice's time is the
 evaluation of 709 PSP devices (2365 in the phasegen deck, with the logic as kit gates), at about 26,000 Newton
 iterations per simulated microsecond at reltol = 1e-4.

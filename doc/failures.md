@@ -302,4 +302,4 @@ Attempt (step windows): since every stop begins with a long step across a logic 
 
 Once Crstoff grew to 9.5 um (over-range recovery, attempt 4), RST ends and the new pair closes up to 16 ns after the clock edge at ss_0C_1v08. The clean-clone CI run of commit 3e8121e, which was stopped part way, then saw the converter, wakeup and overload decks stop at ss_0C_1v08 at 0.614 us, 14 ns after a clock edge and past the 12 ns window, and the power deck with its falling-edge window stop at 0.798 us at tt_27C_1v20 ("trouble with node vrefp"). With windows over the first 20 ns of each cycle and the power deck back at reltol = 1e-4, the next clean-clone CI run (commit 351e318, also stopped part way) saw the converter deck stop at ss_0C_1v08 at 3.458 us and the wakeup deck at tt_27C_1v20 at 4.955 us, 8 and 5 ns after a falling clock edge, where CLKG falls and phasegen's delay chain recharges stage by stage. So every stretch in which the logic switches needs its window, after the falling edge too, and such a deck has not been run yet.
 
-Fix: none yet. The whole-circuit decks are back at reltol = 1e-4 (commit 2eefa48), and the CPU budget stays missed. The next step is windows after both clock edges (and across the enable edge and any power-on reset), run on every corner of the converter, wakeup, overload and power decks before CI; at about half the Newton iterations of reltol = 1e-4 they are the lever that was found. The standby deck keeps reltol = 1e-4 and its 1 ns cap: with a 10 ns cap it read the same current at tt_27C_1v20 (0.124973 against 0.124987 uA) at 46 s against 122 s of CPU, but stopped at ss_0C_1v08 where the bias block's power-on reset flips, which no clock window covers. The phasegen and residue decks were not changed.
+Fix: none yet. The whole-circuit decks are back at reltol = 1e-4 (commit 2eefa48), and the CPU budget stays missed. The next step is windows after both clock edges (and across the enable edge and any power-on reset), run on every corner of the converter, wakeup, overload and power decks before CI; with a third to two fifths fewer Newton iterations than reltol = 1e-4 (17,000 against 26,000 per simulated microsecond in the wakeup deck, 309,172 against 542,819 in the converter at tt_27C_1v20), they are the lever that was found. The standby deck keeps reltol = 1e-4 and its 1 ns cap: with a 10 ns cap it read the same current at tt_27C_1v20 (0.124973 against 0.124987 uA) at 46 s against 122 s of CPU, but stopped at ss_0C_1v08 where the bias block's power-on reset flips, which no clock window covers. The phasegen and residue decks were not changed.
