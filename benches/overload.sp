@@ -34,7 +34,9 @@ cl0 code0 0 20f
 clv valid 0 20f
 clt track 0 20f
 
-.option klu reltol=1e-4
+* default tolerance, with a breakpoint every 0.25 ns wherever the circuit switches (benches/edges.py)
+.include edges.spice
+.option klu
 
 .control
 set num_threads=1

@@ -150,8 +150,9 @@ cwrstb rst_b 0 10f
 * reliably, so the run starts from rest with the references preset.
 .ic v(vth5)=0.6 v(vth3)=0.5 v(vddl)=0
 
-* the VDDL ramp after EN stalls at the default tolerance (timestep too small at ss)
-.option reltol=1e-4 klu
+* default tolerance, with a breakpoint every 0.25 ns wherever the circuit switches (benches/edges.py)
+.include phasegen_edges.spice
+.option klu
 
 .control
 set num_threads=1

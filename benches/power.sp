@@ -30,7 +30,9 @@ clt track 0 20f
 * Power of every source that feeds the IP, over one whole conversion after wake-up (the first
 * sampling edge comes about 1.9 us after the start at tt_27C_1v20). The reference sources
 * sit behind 10 ohm and 100 nF, so their average is what the pins draw.
-.option klu reltol=1e-4
+* default tolerance, with a breakpoint every 0.25 ns wherever the circuit switches (benches/edges.py)
+.include edges.spice
+.option klu
 
 .control
 set num_threads=1
