@@ -134,14 +134,16 @@ V10 belong to the model and schematic work that follows and stay open here.
      - A whole-converter run took an hour, and the deck stopped with "timestep too small" at the enable
        edge unless the whole run was held at reltol = 1e-4.
      - Serious
-     - Every stop came after a long time step across a logic edge, where Newton failed and no shorter
-       step recovered (doc/failures.md), so reltol = 1e-4 stays. Breakpoint windows that hold the step
-       short after the clock edges save a third to two fifths of the Newton iterations, but are not yet
-       shown on every corner. The decks with XSPICE devices keep ngspice's default trtol (ngspice had
-       lowered it to 1), and the over-range inputs moved to their own bench, so the 16-input converter
-       deck is 18.6 us long.
-     - CPU time of every bench in doc/benches.md; the converter at tt_27C_1v20 at both settings, with the
-       same code error and one code of 16 apart by 1 LSB (doc/benches.md).
+     - Traced in PSP's evaluation (doc/failures.md): in a long step across a logic edge Newton wanders
+       off for up to 100 iterations, PSP (through OSDI) limits no voltage between iterations, and ngspice
+       retries from the diverged iterate, so no shorter step recovers. The converter, wakeup, overload,
+       power and phasegen decks now run at the default tolerance with a breakpoint every 0.25 ns where
+       the circuit switches (after both clock edges, across the enable edge and the power-on reset),
+       which saves a fifth to three tenths of their CPU. The decks with XSPICE devices keep ngspice's
+       default trtol (ngspice had lowered it to 1), and the over-range inputs moved to their own bench,
+       so the 16-input converter deck is 18.6 us long.
+     - CPU time of every bench in doc/benches.md; the converter at tt_27C_1v20 at both settings, with all
+       16 codes equal (doc/benches.md).
    * - V2
      - The residue error at the slow corner was gain lost at full-scale output.
      - Serious
@@ -195,8 +197,8 @@ V10 belong to the model and schematic work that follows and stay open here.
      - CI time did not add up once the model and its faults exist.
      - Serious
      - A budget of 180 CPU-minutes for the whole CI; the model agreement will be printed by the converter
-       bench itself. Not met: the clean-clone run of commit d27f959 took 304 CPU-minutes on 8 cores, 302 of
-       them in ngspice, and the budget stays open (doc/benches.md).
+       bench itself. Not met: the clean-clone run of commit 48e9fb4 took 232 CPU-minutes on 8 cores (304 on
+       commit d27f959, 265 on aaaebad), 230 of them in ngspice, and the budget stays open (doc/benches.md).
      - CPU time of every bench in doc/benches.md.
    * - V10
      - model_mc could not see capacitor mismatch.

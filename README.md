@@ -18,7 +18,7 @@ within a few microseconds of enable.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit aaaebad (2026-12-23, 38 minutes on 8 cores, 265
+Figures from the clean-clone run of `.ci/run` on commit 48e9fb4 (2026-12-24, 32 minutes on 8 cores, 232
 CPU-minutes), which ended SIGNOFF PASS for the MDAC core's configuration and SIGNOFF OPEN for the converter:
 every row that failed there is listed in `signoff/pending`. Rows marked "extracted" ran with the MDAC core
 (OTA, capacitor array and switches) on its extraction from the drawn layout; the rest of each circuit, and the
@@ -26,10 +26,10 @@ rows marked "schematic", come from the schematics.
 
 | Row | Limit | tt_27C_1v20 | ss_0C_1v08 | ff_85C_1v32 | Source | Status |
 |---|---|---|---|---|---|---|
-| dc_codes_typical, dc_codes: code error after endpoint fit | at most 2 LSB | 0.733 | 0.600 | 0.993 | extracted | met |
+| dc_codes_typical, dc_codes: code error after endpoint fit | at most 2 LSB | 0.733 | 0.600 | 0.870 | extracted | met |
 | wakeup | at most 5 us | 2.731 | 3.031 | 2.631 | extracted | met |
 | wakeup_stretch | at most 1.5 us | 2.731 | 3.031 | 2.631 | extracted | missed (stretch row; wake count of 10) |
-| vcmi_settle | at most 1 mV | 0.048 | 0.081 | 0.057 | extracted | met |
+| vcmi_settle | at most 1 mV | 0.049 | 0.084 | 0.057 | extracted | met |
 | overload_recovery | at most 2 LSB | 2 | 3 | 2 | extracted | missed at ss, pending |
 | residue_error | at most 0.6 mV | 1.33 | 23.8 | 1.44 | extracted | missed, pending |
 | vcmi_step | at most 5 mV | 22.7 | 24.1 | 16.9 | extracted | missed, pending |
@@ -39,10 +39,10 @@ rows marked "schematic", come from the schematics.
 | booster_phase_margin | at least 60 deg | 63.3 | 64.3 | 64.8 | extracted | met |
 | ota_gain_fs: DC gain at +/-0.4 V output | at least 74 dB | 81.8 | 82.3 | 78.0 | schematic (OTA alone) | met |
 | standby_current | at most 1 uA | 0.125 | 0.158 | 0.515 | extracted | met |
-| power (typical only) | at most 1.2 mW | 0.602 | | | extracted | met |
+| power (typical only) | at most 1.2 mW | 0.603 | | | extracted | met |
 | bias_startup | at most 1 us | 0.208 | 0.312 | 0.178 | schematic | met |
-| phasegen_slot | at least 4 ns | 6.28 | 9.04 | 5.36 | schematic | met |
-| phasegen_gap | at least 1 ns | 1.36 | 1.92 | 1.13 | schematic | met |
+| phasegen_slot | at least 4 ns | 6.28 | 9.07 | 5.36 | schematic | met |
+| phasegen_gap | at least 1 ns | 1.37 | 1.93 | 1.13 | schematic | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | RTL | met |
 | ota_phase_margin of the core alone (core_loop, mdac_core configuration) | at least 60 deg | 82.0 | 84.6 | 80.9 | extracted | met |
 | model_agreement, dnl, sndr, inl_stretch | | | | | | model not built, pending |
@@ -53,7 +53,7 @@ the core's configuration, the layout fault cap_top_open (one capacitor unit's to
 sign-off; its drawn area is 121,540 um2 (doc/layout.md). At the crossings of the specification's ranges,
 residue_error, vcmi_step, sum_cm, phasegen_gap and booster_phase_margin each miss at one or more crossings;
 these are listed in doc/benches.md; they were run before the longer RST of commit 3e8121e. The CI's CPU time,
-265 CPU-minutes against a budget of 180, is broken down there too, and is not met yet.
+232 CPU-minutes against a budget of 180, is broken down there too, and is not met yet.
 
 ## Ports
 

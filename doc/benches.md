@@ -31,15 +31,19 @@ unity feedback).
 
 ## Simulation settings
 
-The whole-circuit decks (converter, wakeup, overload, power, standby) start from rest with uic, integrate with
-gear and run at reltol = 1e-4. At the default tolerance ngspice stops with "timestep too small" after a long
-step across a logic edge: where the switched supply and phasegen power up, where the decision slot ends, and
-after the falling clock edge. Breakpoint windows that hold the step at 0.25 ns through the first 20 ns of each
-clock cycle let the wakeup deck run at all three corners at the default tolerance with about a third fewer
-Newton iterations, but in CI the converter and wakeup decks still stopped after the falling edge, so they are not used
-yet (doc/failures.md). The decks with the co-simulated logic set `xtrtol = 7`: ngspice otherwise lowers trtol
-to 1 for the whole circuit as soon as XSPICE devices are present. Their step cap is 2 ns, and 1 ns in the
-wakeup deck, which stopped at ss_0C_1v08 with 2 ns (doc/failures.md).
+The whole-circuit decks (converter, wakeup, overload, power, standby) start from rest with uic and integrate
+with gear. The converter, wakeup, overload, power and phasegen decks run at ngspice's default tolerance with
+step windows: `benches/edges.py` writes sources, driving only their own resistors, that place a breakpoint
+every 0.25 ns through 0 to 20 ns after each rising clock edge, 0 to 10 ns after each falling one, across the
+enable edge (268 to 320 ns) and across the bias block's power-on reset (0.6 to 1.15 us); the phasegen deck
+has its own file for its later clock. Without them ngspice stops with "timestep too small": Newton wanders off
+in a long step across a logic edge, PSP (compiled through OSDI) limits no voltage between iterations, and
+ngspice retries from the diverged iterate, so no smaller step recovers (doc/failures.md, "The whole-circuit
+decks at looser tolerances", where the cause was traced in the PSP evaluation). With a breakpoint every 0.5 ns
+three of thirteen runs still stopped; with 0.25 ns none of twenty-one did. The standby deck keeps reltol =
+1e-4 and a 1 ns cap, and the residue deck its own settings. The decks with the co-simulated logic set
+`xtrtol = 7`: ngspice otherwise lowers trtol to 1 for the whole circuit as soon as XSPICE devices are present.
+Their step cap is 2 ns, and 1 ns in the wakeup deck, which stopped at ss_0C_1v08 with 2 ns (doc/failures.md).
 
 The settings were compared on the converter deck at tt_27C_1v20, the 16-input deck of 18.6 us, twice. The
 first comparison ran on commit 02e2f51, each run alone on one thread beside other work. The second ran on scratch
@@ -52,66 +56,73 @@ other ngspice runs (`ngspice -b` with `rusage all`, then `python3 -m measure.con
 | 02e2f51: reltol 1e-4, xtrtol 7, step cap 2 ns | about 1576 s | | 0.867 |
 | 3d109c9: reltol 1e-4, xtrtol 7, step cap 2 ns (the decks' setting) | 2266 s | 99,311, 43,502 | 0.533 |
 | 3d109c9: default tolerance with 12 ns step windows (commit dcdaf6a, not kept) | 1211 s | 73,240, 9,499 | 0.533 |
+| 036e52a: reltol 1e-4 (CI run of aaaebad, same circuit) | 2190 s | | 0.733 |
+| 036e52a: default tolerance with the 0.25 ns windows of 48e9fb4 (scratch) | 1607 s | | 0.733 |
 
 In the first comparison fifteen of the 16 codes were equal, and the code of +0.22196 V read 797 before and 796
 after. In the second, fifteen were equal again, and the code of +0.27129 V read 861 at reltol = 1e-4 and 860 at
 the default tolerance. The figure did not move (0.533326 and 0.533251 LSB). The Newton iterations fell from
 542,819 to 309,172.
+In the third, on the circuit of the landed decks (the CI run of commit aaaebad against a scratch copy of its
+run folder with the windows of commit 48e9fb4, eight runs on the machine), all 16 codes were equal and the
+figure read 0.733352 and 0.733356 LSB; the Newton iterations of the windowed run were 421,682 (the CI run's were
+not recorded). At ss_0C_1v08 and ff_85C_1v32 one code of the 16 moved by 1 LSB (doc/failures.md).
 
 ## CPU time
 
-From the clean-clone run of `.ci/run` on commit aaaebad (2026-12-23, empty HOME, 8 cores, `make test` with 8
+From the clean-clone run of `.ci/run` on commit 48e9fb4 (2026-12-24, empty HOME, 8 cores, `make test` with 8
 jobs), which ended SIGNOFF PASS for mdac_core and SIGNOFF OPEN for ascycle. The script's own line read "CI CPU
-time: 15863.004 s user, 34.483 s system, 2279.519 s wall": 265 CPU-minutes in all, in 38 minutes. The ngspice
+time: 13874.639 s user, 37.372 s system, 1930.970 s wall": 232 CPU-minutes in all, in 32 minutes. The ngspice
 CPU of each run was read from /proc every second while the run went on (user and system time of each ngspice
-process), so a run's last second may be missing; the runs of the planted fault are summed on their own line.
-Nothing else ran on the machine during that run.
+process, parsing included), so a run's last second may be missing; the runs of the planted fault are summed on
+their own line. Nothing else ran on the machine during that run. The column "aaaebad" is the same reading
+of the clean-clone run of commit aaaebad (2026-12-23, 265 CPU-minutes in 38 minutes), whose circuit is the same
+and whose whole-circuit and phasegen decks ran at reltol = 1e-4 without the step windows.
 
-| Bench | tt_27C_1v20 (s) | ss_0C_1v08 (s) | ff_85C_1v32 (s) | CPU-minutes |
-|---|---|---|---|---|
-| converter | 2190 | 2231 | 2128 | 109.1 |
-| wakeup | 891 | 913 | 878 | 44.7 |
-| overload | 786 | 797 | 814 | 40.0 |
-| phasegen | 524 | 576 | 548 | 27.5 |
-| power | 1302 | | | 21.7 |
-| residue | 204 | 212 | 166 | 9.7 |
-| standby | 132 | 128 | 139 | 6.6 |
-| loop | 38 | 49 | 36 | 2.0 |
-| ota | 30 | 24 | 24 | 1.3 |
-| startup | 5 | 5 | 4 | 0.2 |
-| core_loop (mdac_core) | 3 | 2 | 2 | 0.1 |
-| planted fault (startup, three corners) | | | | 0.3 |
-| ngspice in all | | | | 263.2 |
-| the rest: build, unit tests, DRC, LVS, extraction, logic bench, signoff itself | | | | about 2 |
+| Bench | tt_27C_1v20 (s) | ss_0C_1v08 (s) | ff_85C_1v32 (s) | CPU-minutes | aaaebad (CPU-minutes) |
+|---|---|---|---|---|---|
+| converter | 1810 | 1754 | 1821 | 89.8 | 109.1 |
+| wakeup | 748 | 747 | 720 | 36.9 | 44.7 |
+| overload | 704 | 732 | 711 | 35.8 | 40.0 |
+| phasegen | 426 | 511 | 534 | 24.5 | 27.5 |
+| power | 1332 | | | 22.2 | 21.7 |
+| residue | 193 | 181 | 186 | 9.3 | 9.7 |
+| standby | 144 | 138 | 136 | 7.0 | 6.6 |
+| loop | 41 | 55 | 37 | 2.2 | 2.0 |
+| ota | 32 | 36 | 33 | 1.7 | 1.3 |
+| startup | 4 | 4 | 4 | 0.2 | 0.2 |
+| core_loop (mdac_core) | 3 | 3 | 3 | 0.1 | 0.1 |
+| planted fault (startup, three corners) | | | | 0.3 | 0.3 |
+| ngspice in all | | | | 230.0 | 263.2 |
+| the rest: build, unit tests, DRC, LVS, extraction, logic bench, signoff itself | | | | about 2 | about 2 |
 
 Against the budget of the issue that brought the drawn core, by its lines:
 
 | Runs | Budget (CPU-minutes) | This run |
 |---|---|---|
-| converter, 3 corners (the model's block runs still to come) | 50 | 109.1 |
-| wakeup and overload, 3 corners each | 35 | 84.7 |
-| power at tt, logic as gates | 10 | 21.7 |
-| standby, residue, loop, startup, phasegen and ota rows | 20 | 47.3 |
+| converter, 3 corners (the model's block runs still to come) | 50 | 89.8 |
+| wakeup and overload, 3 corners each | 35 | 72.7 |
+| power at tt, logic as gates | 10 | 22.2 |
+| standby, residue, loop, startup, phasegen and ota rows | 20 | 44.9 |
 | model_mc (not built yet) | 30 | 0 |
 | mdac_core: DRC, LVS, extraction, core_loop | 10 | under 1 |
 | flow, logic, planted faults | 15 | under 1 |
 | build | 10 | about 1 |
-| whole CI | 180 | 265 |
+| whole CI | 180 | 232 |
 
-The budget is missed by a wide margin, and that stays open. Two things are known about it. First, CPU time
-read under full load is higher than on a quiet machine: the converter deck at tt_27C_1v20 took about 1576 s
-alone on one core on commit 02e2f51 (the table under Simulation settings) and 2190 s here with eight runs side
-by side. Second, the whole-circuit decks run at reltol = 1e-4 because the default tolerance stops them (doc/failures.md); on
-the first build, 3 us of the converter took 377 s at reltol = 1e-4 and 196 s at the default on a quiet
-machine (the figures that the issue bringing the drawn core quotes, not rerun here). The looser settings traced
-since (doc/failures.md, "The whole-circuit decks at looser tolerances") each stopped at some corner: reltol 3e-4,
-a ten times looser step control with reltol 1e-4, tighter vntol or abstol at the default reltol, the sparse
-solver, and larger step caps. Every stop ends in failed Newton iterations down to the minimum step after a step
-of 0.3 to 0.6 ns across a logic edge. Breakpoint windows that keep the step short after the clock edges ran
-the wakeup deck at all three corners with about a third fewer Newton iterations and the same figures, but the CI
-runs that used them were stopped after stops past the windows, so that lever is the next step. About 90% of ngspice's time is the
-evaluation of 709 PSP devices (2365 in the phasegen deck, with the logic as kit gates), at about 26,000 Newton
-iterations per simulated microsecond at reltol = 1e-4.
+The budget is still missed, and that stays open. The step windows (Simulation settings) took 33 CPU-minutes
+off the run of aaaebad: a sixth off the converter and wakeup decks, a tenth off overload and phasegen, and
+nothing off the power deck, whose logic as kit gates switches outside the windows too. The scratch runs of
+the same decks (doc/failures.md) had shown a fifth to three tenths against this CI run of aaaebad; they read
+ngspice's own analysis time, which leaves out the parsing of the deck, and the rest of the difference was not
+traced. Eight copies of the wakeup deck run side by side each took as much CPU (116 to 132 s) as one alone
+(127 s), so the load of the machine does not explain it, and the earlier remark here that a full machine inflates CPU time
+(it compared runs of different commits) was wrong. About 90% of ngspice's time is the evaluation of 709 PSP
+devices in the whole-circuit decks (2365 in the phasegen deck and about 2500 in the power deck, with the logic as
+kit gates), and at the default tolerance with the windows the converter takes about 22,700 Newton iterations
+per simulated microsecond against 27,000 to 29,000 at reltol = 1e-4 in the scratch runs. The 18.6 us converter
+deck alone costs about 30 CPU-minutes a corner, twice its line of the budget. No setting tried meets the budget
+on this circuit.
 
 ## Mismatch
 

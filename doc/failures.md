@@ -294,7 +294,26 @@ Symptom: the CI needs about 300 CPU-minutes against 180, and the whole-circuit d
 
 The last step of every stop is the minimum step divided by eight (1.25e-21 s with the 1 ns cap, 2.5e-21 s with 2 ns), so it is the Newton iteration that fails at the minimum step, after a cascade of failures from a step of 0.3 to 0.6 ns. The last accepted points always show a logic edge under way: FBEN and SLOT at the end of the decision slot, at the enable the header's LOW node, the clock gate and VDDL ramping while DP and DN cross the logic bridges' input thresholds, and in the standby deck the bias block's power-on reset flipping (PORB from 3 to 138 mV in one 7.6 ns step). The node that a message names is the one that failed at the minimum step, not where the cascade began: the standby stop names vrefp with 100 nF or 1 nF on the reference pins alike. The tolerance sets where the steps fall, so the stops move from run to run with any change, which is why earlier single trials seemed to pass. Gear of first order (maxord = 1) ran the wakeup deck at ff_85C_1v32 through 2.6 us at the default tolerance, but with 25,642 time points and 90,811 iterations against 18,535 and 68,165 at reltol = 1e-4, so it costs more. A shunt capacitance on every node (cshunt 1e-15) let one early stop pass and not another.
 
-In the public source of ngspice's OSDI loader (an ngspice version other than the 45 installed here, read and not run), the compiled models are always evaluated at the last Newton iterate, while the built-in MOS models start each new time point from values extrapolated from the accepted points. If ngspice 45 does the same, a retry after a failed large step starts from the diverged iterate, and PSP has no limiting to bring it back, which would explain why no smaller step recovers. This was not shown on the installed build. Two of the stops fit it: in the sparse-solver run at ss_0C_1v08 and the xtrtol 70 run at ff_85C_1v32 (to 3.704 us) the rppd resistors of the core and the ladder warned 36 and 467 times of terminal voltages beyond their model's vmax just before the stop, warnings that none of the runs that went through printed.
+Cause, shown on the installed ngspice 45 (scratch runs of 2026-12-24 on copies of run folders from a build whose
+phasegen still had Crstoff = 6.5 um, the circuit before commit 3e8121e). A library preloaded into ngspice that traps the first
+invalid floating-point operation (a debugging aid in scratch, not part of the project) stopped the failing runs
+inside PSP's evaluation (psp103.osdi) for ordinary logic transistors: the P2_B driver of phasegen in the
+overload deck at ff_85C_1v32 (stop at 0.3048 us, default tolerance) and
+a gate of the A-pair selection in the phasegen deck at ss_0C_1v08 (stop at 0.2537 us). At that moment in the phasegen run the
+solution vector that ngspice hands to the model held VDDL at 700 kV. A trace of every Newton iteration of the
+failing step (gdb on PSP's evaluation, reading the solution vector of each call) shows how it comes about.
+In the overload deck the step from 304.81 to 305.69 ns (0.88 ns, ENL and the first drivers switching) starts
+from a sane solution; in its second iteration the drivers' internal nodes overshoot to 2 to 4 V, and then for
+about 60 iterations Newton wanders among logic states (OPEN, FBEN, SLOT and the latches at tens, then
+thousands of volts) until the values overflow and turn into NaN. In the phasegen deck the wandering starts in
+the clock gate's latch (the node between two stacked nMOS at -47 V in the third iteration) while VDDL rises
+through 0.56 V in a 1 ns step. Three things of the tool make this fatal: ngspice allows every time point
+100 Newton iterations whatever itl4 says (a floor in its Newton loop, which is why itl4 = 100 changed
+nothing); PSP, compiled through OSDI, limits no voltage between iterations, unlike the built-in MOS models;
+and ngspice has no predictor, so after a failed step the models are evaluated again at the last iterate (the
+OSDI loader reads ngspice's previous solution vector directly). Every retry at an eighth of the step starts
+from the NaN, and the step shrinks to the minimum. The runs at reltol = 1e-4 pass because their steps across
+the edges are a few tens of picoseconds, where Newton does not wander.
 
 The cost is the PSP evaluation. A profile of the wakeup deck (perf, 0.6 us at ff_85C_1v32) put 54% of the time in PSP's evaluation, 6% in its Jacobian load and 10% in the maths library, and the matrix load is 90% of ngspice's time. The whole-circuit decks hold 709 PSP devices (phasegen 396, MDAC core 147, the logic's output buffers 64, comparators 50, bias 35), about 4.5 ms per Newton iteration, and the phasegen deck 2365, of which 1856 are the logic as kit gates. At reltol = 1e-4 the wakeup deck needs about 26,000 iterations per simulated microsecond against about 15,000 at the default, and the budget needs about 10,000 on a quiet machine and fewer under a full CI load.
 
@@ -302,4 +321,42 @@ Attempt (step windows): since every stop begins with a long step across a logic 
 
 Once Crstoff grew to 9.5 um (over-range recovery, attempt 4), RST ends and the new pair closes up to 16 ns after the clock edge at ss_0C_1v08. The clean-clone CI run of commit 3e8121e, which was stopped part way, then saw the converter, wakeup and overload decks stop at ss_0C_1v08 at 0.614 us, 14 ns after a clock edge and past the 12 ns window, and the power deck with its falling-edge window stop at 0.798 us at tt_27C_1v20 ("trouble with node vrefp"). With windows over the first 20 ns of each cycle and the power deck back at reltol = 1e-4, the next clean-clone CI run (commit 351e318, also stopped part way) saw the converter deck stop at ss_0C_1v08 at 3.458 us and the wakeup deck at tt_27C_1v20 at 4.955 us, 8 and 5 ns after a falling clock edge, where CLKG falls and phasegen's delay chain recharges stage by stage. So every stretch in which the logic switches needs its window, after the falling edge too, and such a deck has not been run yet.
 
-Fix: none yet. The whole-circuit decks are back at reltol = 1e-4 (commit 2eefa48), and the CPU budget stays missed. The next step is windows after both clock edges (and across the enable edge and any power-on reset), run on every corner of the converter, wakeup, overload and power decks before CI; with a third to two fifths fewer Newton iterations than reltol = 1e-4 (17,000 against 26,000 per simulated microsecond in the wakeup deck, 309,172 against 542,819 in the converter at tt_27C_1v20), they are the lever that was found. The standby deck keeps reltol = 1e-4 and its 1 ns cap: with a 10 ns cap it read the same current at tt_27C_1v20 (0.124973 against 0.124987 uA) at 46 s against 122 s of CPU, but stopped at ss_0C_1v08 where the bias block's power-on reset flips, which no clock window covers. The phasegen and residue decks were not changed.
+Attempt (windows after both edges, 2026-12-24). Since the poisoned retry cannot be undone in the deck, the
+steps across the edges have to be short from the start. The scratch runs were `ngspice -b` with `rusage all`,
+up to eight at once, on copies of run folders. The first ones, by mistake, came from a build whose phasegen
+still had Crstoff = 6.5 um (the circuit before commit 3e8121e); the rest, named below, from commit 036e52a,
+whose run folders match those of the CI run of aaaebad file by file. In the first set, the point density at
+reltol = 1e-4 (converter, 2.4 to 3.6 us) shows where the circuit switches: 0 to 16 ns after the rising clock
+edge and 0 to 8 ns after the falling one at ss_0C_1v08, 0 to 10 and 0 to 4 ns at ff_85C_1v32; the rest of the
+cycle runs at the 2 ns cap. PORB rises at 0.66, 0.80 and 1.09 us (ff, tt, ss). In the same set, steps capped
+at 0.25 ns everywhere (tmax, no breakpoints) still stopped: the converter at tt_27C_1v20 at 4.606 us and at
+ss_0C_1v08 at 9.208 us, the power deck at 1.2015 us, 1.6 to 8 ns after rising edges. The trapezoidal method
+stopped all eight runs tried within 0.25 to 4.8 us. Eight copies of the wakeup deck run side by side took 116
+to 132 s of CPU each against 127 s for one alone, so a full machine does not inflate the CPU time. On the
+circuit of 036e52a: `benches/edges.py` now writes windows with a
+breakpoint every 0.5 or 0.25 ns through 0 to 20 ns after each rising edge and 0 to 10 ns after each falling
+edge (following the duty parameter), from 268 to 320 ns across the enable edge and from 0.6 to 1.15 us across
+the power-on reset, and a second file for the phasegen deck, whose clock is 99.5 ns later. After each
+breakpoint ngspice restarts the step at a tenth of the gap. With 0.5 ns, three of thirteen runs stopped inside
+the windows (converter tt at 5.006 us, 5.7 ns after a rising edge; power tt at 1.101 us; phasegen ff at
+0.651 us, 1.2 ns after a falling edge). With 0.25 ns all thirteen ran through, and so had eight runs of the
+first set:
+
+| Deck (scratch, 0.25 ns windows, default tolerance) | CPU tt / ss / ff (s) | CI run of aaaebad, reltol 1e-4 (s) | Figures against that CI run |
+|---|---|---|---|
+| converter | 1607 / 1549 / 1571 | 2190 / 2231 / 2128 | code_error_lsb 0.733 / 0.600 / 0.870 against 0.733 / 0.600 / 0.993: one code 1 LSB apart at ss (481 against 480) and at ff (38 against 39), the rest equal |
+| wakeup | 657 / 672 / 659 | 891 / 913 / 878 | wakeup_us equal (2.731 / 3.031 / 2.631); vcmi_settle_mv 0.049 / 0.084 / 0.057 against 0.048 / 0.081 / 0.057 |
+| overload | 637 / 614 / 641 | 786 / 797 / 814 | error_lsb 2 / 3 / 2, every code equal |
+| phasegen | 417 / 393 / 385 | 524 / 576 / 548 | slot_ns 6.279 / 9.071 / 5.357 against 6.278 / 9.042 / 5.362, gap_ns 1.367 / 1.932 / 1.133 against 1.358 / 1.924 / 1.128, state_errors 0 |
+| power | 1139 | 1302 | power_mw 0.6026 against 0.6023 |
+
+Fix: commit 48e9fb4 runs the converter, wakeup, overload, power and phasegen decks at the default tolerance
+with the 0.25 ns windows (benches/edges.py writes them; a short test checks that the committed files are its
+output and that the windows cover both edges for a duty of 0.3, 0.5 and 0.7). The scratch runs saved a fifth
+to three tenths; the clean-clone CI run of 48e9fb4 ran every deck through with the figures of the scratch runs and took 232
+CPU-minutes against 265 for aaaebad, a sixth off the converter and wakeup decks and nothing off the power deck
+(doc/benches.md). That is not the half that the default tolerance alone would give, because the windows
+themselves cost time points. The `duty` and `crossings` targets were not run with the windows. The
+standby deck keeps reltol = 1e-4 and its 1 ns cap: with a 10 ns cap it read the same current at tt_27C_1v20
+(0.124973 against 0.124987 uA) at 46 s against 122 s of CPU, but stopped at ss_0C_1v08 where the bias block's
+power-on reset flips. The residue deck was not changed. The CPU budget is still missed (doc/benches.md).
