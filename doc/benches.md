@@ -77,7 +77,10 @@ CPU of each run was read from /proc every second while the run went on (user and
 process, parsing included), so a run's last second may be missing; the runs of the planted fault are summed on
 their own line. Nothing else ran on the machine during that run. The column "aaaebad" is the same reading
 of the clean-clone run of commit aaaebad (2026-12-23, 265 CPU-minutes in 38 minutes), whose circuit is the same
-and whose whole-circuit and phasegen decks ran at reltol = 1e-4 without the step windows.
+and whose whole-circuit and phasegen decks ran at reltol = 1e-4 without the step windows. A second clean-clone
+run, of commit b09749e (documents only since 48e9fb4), read "CI CPU time: 14403.703 s user, 38.518 s system,
+2000.289 s wall": 241 CPU-minutes in 33 minutes, with the same figures, so the CPU time of the same work varies
+by a few percent from run to run.
 
 | Bench | tt_27C_1v20 (s) | ss_0C_1v08 (s) | ff_85C_1v32 (s) | CPU-minutes | aaaebad (CPU-minutes) |
 |---|---|---|---|---|---|
