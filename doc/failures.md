@@ -298,11 +298,11 @@ Cause, shown on the installed ngspice 45 (scratch runs of 2026-12-24 on copies o
 phasegen still had Crstoff = 6.5 um, the circuit before commit 3e8121e). A library preloaded into ngspice that traps the first
 invalid floating-point operation (a debugging aid in scratch, not part of the project) stopped the failing runs
 inside PSP's evaluation (psp103.osdi) for ordinary logic transistors: the P2_B driver of phasegen in the
-overload deck at ff_85C_1v32 (stop at 0.3048 us, default tolerance) and
+wakeup deck at ff_85C_1v32 (a copy run to 0.35 us, stop at 0.3048 us, default tolerance) and
 a gate of the A-pair selection in the phasegen deck at ss_0C_1v08 (stop at 0.2537 us). At that moment in the phasegen run the
 solution vector that ngspice hands to the model held VDDL at 700 kV. A trace of every Newton iteration of the
 failing step (gdb on PSP's evaluation, reading the solution vector of each call) shows how it comes about.
-In the overload deck the step from 304.81 to 305.69 ns (0.88 ns, ENL and the first drivers switching) starts
+In the wakeup deck the step from 304.81 to 305.69 ns (0.88 ns, ENL and the first drivers switching) starts
 from a sane solution; in its second iteration the drivers' internal nodes overshoot to 2 to 4 V, and then for
 about 60 iterations Newton wanders among logic states (OPEN, FBEN, SLOT and the latches at tens, then
 thousands of volts) until the values overflow and turn into NaN. In the phasegen deck the wandering starts in
