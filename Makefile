@@ -4,13 +4,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := switches mdac ota comparator ladder bias phasegen header
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout extracted layout-png test pytest signoff clean crossings duty
+.PHONY: all netlists layout extracted layout-png schematic-png test pytest signoff clean crossings duty
 
 JOBS ?= 4
 
 all: netlists layout extracted
 
 -include rtl/logic.mk
+-include flow/flow.mk
 
 netlists: $(NETLISTS)
 
@@ -43,6 +44,11 @@ PYTHON_EXE ?= python3
 
 layout-png: build/layout/mdac_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/mdac_core_layout.png
+
+# Pictures of the OTA and comparator schematics (needs rsvg-convert, Debian's librsvg2-bin)
+schematic-png:
+	$(PYTHON_EXE) layout/plot_schematic.py xschem/ota.sch doc/ota_schematic.png --width 1800
+	$(PYTHON_EXE) layout/plot_schematic.py xschem/comparator.sch doc/comparator_schematic.png --width 2000
 
 # Bias and comparators as bench fixtures of the core's own configuration, where they are no cells.
 # xschem comments out the top cell's .subckt and .ends, so they are restored here.

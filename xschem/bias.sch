@@ -4,7 +4,54 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MNA
+T {unit NMOS} 960 220 0 0 0.2 0.2 {}
+T {K = 8} 1220 220 0 0 0.2 0.2 {}
+T {sets the core current, about 3.5 uA} 1240 340 0 0 0.2 0.2 {}
+T {EN on the source side, so no charge reaches PB} 1220 460 0 0 0.2 0.2 {}
+T {holds the off state, about 1 uA running} 1100 360 0 0 0.2 0.2 {}
+T {mirror} 960 40 0 0 0.2 0.2 {}
+T {mirror diode} 1220 40 0 0 0.2 0.2 {}
+T {feeds the Vgs/R branch} 1420 40 0 0 0.2 0.2 {}
+T {Vgs reference, takes what R3 leaves} 1420 220 0 0 0.2 0.2 {}
+T {Vgs/R3 is the flat current} 1560 360 0 0 0.2 0.2 {}
+T {4.6 x core current} 1680 40 0 0 0.2 0.2 {}
+T {subtracts 4.5 x MW, leaves IOTA near 10 uA} 1680 220 0 0 0.2 0.2 {}
+T {replica stack feed, 2.3 x core current} 1900 40 0 0 0.2 0.2 {}
+T {same subtraction as IOTA, leaves 5 uA in the stack} 2080 220 0 0 0.2 0.2 {}
+T {input pair replica, same current density; VR is the design value of VCMI} 1900 340 0 0 0.2 0.2 {}
+T {tail headroom, about 0.2 V, so that the OTA tail stays in saturation at ss, 1.08 V, 85 C} 1920 460 0 0 0.2 0.2 {}
+T {VCMI decoupling} 3260 400 0 0 0.2 0.2 {}
+T {VCMI decoupling} 3340 400 0 0 0.2 0.2 {}
+T {VCMI decoupling} 3420 400 0 0 0.2 0.2 {}
+T {VCMI decoupling} 3500 400 0 0 0.2 0.2 {}
+T {start-up injector} 600 40 0 0 0.2 0.2 {}
+T {core current, releases MSU} 420 40 0 0 0.2 0.2 {}
+T {weak pull-down, well under MSK} 240 220 0 0 0.2 0.2 {}
+T {start-up off in standby} 240 40 0 0 0.2 0.2 {}
+T {EN inverter} 40 40 0 0 0.2 0.2 {}
+T {EN inverter} 40 220 0 0 0.2 0.2 {}
+T {off clamp} 780 40 0 0 0.2 0.2 {}
+T {off clamp} 780 360 0 0 0.2 0.2 {}
+T {off clamp} 3120 400 0 0 0.2 0.2 {}
+T {slow pull-up} 240 840 0 0 0.2 0.2 {}
+T {POR delay} 400 940 0 0 0.2 0.2 {}
+T {POR buffer} 600 840 0 0 0.2 0.2 {}
+T {POR buffer} 600 1000 0 0 0.2 0.2 {}
+T {POR buffer} 800 840 0 0 0.2 0.2 {}
+T {POR buffer} 800 1000 0 0 0.2 0.2 {}
+T {follower replica at the density of MFT} 1900 220 0 0 0.2 0.2 {}
+T {follower drain switch, stops its leakage in standby} 2980 40 0 0 0.2 0.2 {}
+T {VCMI source follower, about 20 uA, so that a pair swap cannot move VCMI for long} 2980 220 0 0 0.2 0.2 {}
+T {follower sink, 6 x MKD} 2980 400 0 0 0.2 0.2 {}
+T {sink reference feed, 1.15 x core current} 2480 40 0 0 0.2 0.2 {}
+T {subtracts as for IOTA, leaves about 2.5 uA} 2480 220 0 0 0.2 0.2 {}
+T {sink reference diode} 2640 220 0 0 0.2 0.2 {}
+T {VCMI decoupling} 3580 400 0 0 0.2 0.2 {}
+T {VCMI decoupling} 3660 400 0 0 0.2 0.2 {}
+T {holds the follower gate} 2200 370 0 0 0.2 0.2 {}
+T {off clamp} 2300 220 0 0 0.2 0.2 {}
+T {off clamp} 2800 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 180 0 0 {name=MNA
 l=1u
 w=4u
 ng=1
@@ -12,12 +59,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 70 0 1 {name=l1 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 320 130 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 100 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {unit NMOS} 360 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=MNB
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 180 0 0 {name=MNB
 l=1u
 w=32u
 ng=8
@@ -25,12 +67,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 70 0 1 {name=l5 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 700 100 0 0 {name=l6 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 740 130 0 1 {name=l7 sig_type=std_logic lab=RS}
-C {devices/lab_pin.sym} 740 100 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {K = 8} 780 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1140 100 0 0 {name=RB
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=RB
 w=0.5u
 l=39u
 model=rppd
@@ -39,10 +76,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1140 70 0 1 {name=l9 sig_type=std_logic lab=RS}
-C {devices/lab_pin.sym} 1140 130 0 1 {name=l10 sig_type=std_logic lab=RX}
-T {sets the core current, about 3.5 uA} 1200 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 100 0 0 {name=MENB
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 420 0 0 {name=MENB
 l=0.13u
 w=4u
 ng=1
@@ -50,12 +84,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 70 0 1 {name=l11 sig_type=std_logic lab=RX}
-C {devices/lab_pin.sym} 1540 100 0 0 {name=l12 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1580 130 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 100 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {EN on the source side, so no charge reaches PB} 1620 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1980 100 0 0 {name=R2
+C {sg13g2_pr/rppd.sym} 1060 320 0 0 {name=R2
 w=0.5u
 l=480u
 model=rppd
@@ -64,10 +93,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1980 70 0 1 {name=l15 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 1980 130 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {holds the off state, about 1 uA running} 2040 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=MPA
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 0 {name=MPA
 l=1u
 w=4u
 ng=1
@@ -75,12 +101,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 70 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2380 100 0 0 {name=l18 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 2420 130 0 1 {name=l19 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 2420 100 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {mirror} 2460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MPB
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 0 0 0 {name=MPB
 l=1u
 w=4u
 ng=1
@@ -88,12 +109,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 270 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l22 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 330 0 1 {name=l23 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 300 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {mirror diode} 360 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 300 0 0 {name=MPW
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 0 0 0 {name=MPW
 l=1u
 w=4u
 ng=1
@@ -101,12 +117,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 270 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 700 300 0 0 {name=l26 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 740 330 0 1 {name=l27 sig_type=std_logic lab=W}
-C {devices/lab_pin.sym} 740 300 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {feeds the Vgs/R branch} 780 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 300 0 0 {name=MW
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 180 0 0 {name=MW
 l=2u
 w=8u
 ng=1
@@ -114,12 +125,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 270 0 1 {name=l29 sig_type=std_logic lab=W}
-C {devices/lab_pin.sym} 1120 300 0 0 {name=l30 sig_type=std_logic lab=W}
-C {devices/lab_pin.sym} 1160 330 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1160 300 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {Vgs reference, takes what R3 leaves} 1200 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 300 0 0 {name=R3
+C {sg13g2_pr/rppd.sym} 1520 320 0 0 {name=R3
 w=0.5u
 l=166u
 model=rppd
@@ -128,10 +134,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1560 270 0 1 {name=l33 sig_type=std_logic lab=W}
-C {devices/lab_pin.sym} 1560 330 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {Vgs/R3 is the flat current} 1620 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 300 0 0 {name=MPO
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 0 0 0 {name=MPO
 l=1u
 w=18.4u
 ng=4
@@ -139,12 +142,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2000 270 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1960 300 0 0 {name=l36 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 2000 330 0 1 {name=l37 sig_type=std_logic lab=IOTA}
-C {devices/lab_pin.sym} 2000 300 0 1 {name=l38 sig_type=std_logic lab=VDD}
-T {4.6 x core current} 2040 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MNS
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 180 0 0 {name=MNS
 l=2u
 w=36u
 ng=4
@@ -152,12 +150,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 270 0 1 {name=l39 sig_type=std_logic lab=IOTA}
-C {devices/lab_pin.sym} 2380 300 0 0 {name=l40 sig_type=std_logic lab=W}
-C {devices/lab_pin.sym} 2420 330 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 300 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {subtracts 4.5 x MW, leaves IOTA near 10 uA} 2460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MPV
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 0 0 0 {name=MPV
 l=1u
 w=9.2u
 ng=2
@@ -165,12 +158,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 470 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 500 0 0 {name=l44 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 530 0 1 {name=l45 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 320 500 0 1 {name=l46 sig_type=std_logic lab=VDD}
-T {replica stack feed, 2.3 x core current} 360 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 500 0 0 {name=MNV
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 180 0 0 {name=MNV
 l=2u
 w=18u
 ng=4
@@ -178,12 +166,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 470 0 1 {name=l47 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 700 500 0 0 {name=l48 sig_type=std_logic lab=W}
-C {devices/lab_pin.sym} 740 530 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 500 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {same subtraction as IOTA, leaves 5 uA in the stack} 780 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 500 0 0 {name=MREP
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 300 0 0 {name=MREP
 l=1u
 w=5u
 ng=1
@@ -191,12 +174,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 470 0 1 {name=l51 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 1120 500 0 0 {name=l52 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 1160 530 0 1 {name=l53 sig_type=std_logic lab=RV}
-C {devices/lab_pin.sym} 1160 500 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {input pair replica, same current density; VR is the design value of VCMI} 1200 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 500 0 0 {name=RV
+C {sg13g2_pr/rppd.sym} 1880 420 0 0 {name=RV
 w=0.5u
 l=95u
 model=rppd
@@ -205,46 +183,31 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1560 470 0 1 {name=l55 sig_type=std_logic lab=RV}
-C {devices/lab_pin.sym} 1560 530 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {tail headroom, about 0.2 V, so that the OTA tail stays in saturation at ss, 1.08 V, 85 C} 1620 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1980 500 0 0 {name=CV1
+C {sg13g2_pr/cap_cmim.sym} 3220 360 0 0 {name=CV1
 model=cap_cmim
 w=26u
 l=26u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 470 0 1 {name=l57 sig_type=std_logic lab=VCMI}
-C {devices/lab_pin.sym} 1980 530 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {VCMI decoupling} 2040 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 500 0 0 {name=CV2
+C {sg13g2_pr/cap_cmim.sym} 3300 360 0 0 {name=CV2
 model=cap_cmim
 w=26u
 l=26u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 470 0 1 {name=l59 sig_type=std_logic lab=VCMI}
-C {devices/lab_pin.sym} 2400 530 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {VCMI decoupling} 2460 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 700 0 0 {name=CV3
+C {sg13g2_pr/cap_cmim.sym} 3380 360 0 0 {name=CV3
 model=cap_cmim
 w=26u
 l=26u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 300 670 0 1 {name=l61 sig_type=std_logic lab=VCMI}
-C {devices/lab_pin.sym} 300 730 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {VCMI decoupling} 360 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 700 0 0 {name=CV4
+C {sg13g2_pr/cap_cmim.sym} 3460 360 0 0 {name=CV4
 model=cap_cmim
 w=26u
 l=26u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 720 670 0 1 {name=l63 sig_type=std_logic lab=VCMI}
-C {devices/lab_pin.sym} 720 730 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {VCMI decoupling} 780 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 700 0 0 {name=MSU
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=MSU
 l=1u
 w=0.5u
 ng=1
@@ -252,12 +215,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 670 0 1 {name=l65 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1120 700 0 0 {name=l66 sig_type=std_logic lab=SU}
-C {devices/lab_pin.sym} 1160 730 0 1 {name=l67 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 1160 700 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {start-up injector} 1200 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 700 0 0 {name=MSK
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 0 0 0 {name=MSK
 l=1u
 w=4u
 ng=1
@@ -265,12 +223,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 670 0 1 {name=l69 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1540 700 0 0 {name=l70 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1580 730 0 1 {name=l71 sig_type=std_logic lab=SU}
-C {devices/lab_pin.sym} 1580 700 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {core current, releases MSU} 1620 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 700 0 0 {name=MSL
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 180 0 0 {name=MSL
 l=80u
 w=0.5u
 ng=1
@@ -278,12 +231,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2000 670 0 1 {name=l73 sig_type=std_logic lab=SU}
-C {devices/lab_pin.sym} 1960 700 0 0 {name=l74 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 2000 730 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2000 700 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {weak pull-down, well under MSK} 2040 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 700 0 0 {name=MSX
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MSX
 l=0.13u
 w=0.5u
 ng=1
@@ -291,12 +239,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 670 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2380 700 0 0 {name=l78 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 2420 730 0 1 {name=l79 sig_type=std_logic lab=SU}
-C {devices/lab_pin.sym} 2420 700 0 1 {name=l80 sig_type=std_logic lab=VDD}
-T {start-up off in standby} 2460 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 900 0 0 {name=MENP
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MENP
 l=0.13u
 w=0.5u
 ng=1
@@ -304,12 +247,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 870 0 1 {name=l81 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 900 0 0 {name=l82 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 320 930 0 1 {name=l83 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 320 900 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {EN inverter} 360 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=MENN
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MENN
 l=0.13u
 w=0.5u
 ng=1
@@ -317,12 +255,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 870 0 1 {name=l85 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 700 900 0 0 {name=l86 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 740 930 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 900 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {EN inverter} 780 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 900 0 0 {name=MOFF1
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 0 0 0 {name=MOFF1
 l=0.13u
 w=0.5u
 ng=1
@@ -330,12 +263,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 870 0 1 {name=l89 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1120 900 0 0 {name=l90 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1160 930 0 1 {name=l91 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1160 900 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {off clamp} 1200 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 900 0 0 {name=MOFF2
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 320 0 0 {name=MOFF2
 l=0.13u
 w=0.5u
 ng=1
@@ -343,12 +271,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 870 0 1 {name=l93 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 1540 900 0 0 {name=l94 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1580 930 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 900 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {off clamp} 1620 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 900 0 0 {name=MOFF3
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 360 0 0 {name=MOFF3
 l=0.13u
 w=0.5u
 ng=1
@@ -356,12 +279,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2000 870 0 1 {name=l97 sig_type=std_logic lab=VCMI}
-C {devices/lab_pin.sym} 1960 900 0 0 {name=l98 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 2000 930 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2000 900 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {off clamp} 2040 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=MPOR
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MPOR
 l=20u
 w=0.5u
 ng=1
@@ -369,21 +287,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 870 0 1 {name=l101 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2380 900 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 930 0 1 {name=l103 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 2420 900 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {slow pull-up} 2460 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1100 0 0 {name=CPOR
+C {sg13g2_pr/cap_cmim.sym} 360 900 0 0 {name=CPOR
 model=cap_cmim
 w=26u
 l=26u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 300 1070 0 1 {name=l105 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 300 1130 0 1 {name=l106 sig_type=std_logic lab=VSS}
-T {POR delay} 360 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1100 0 0 {name=MPI1
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 800 0 0 {name=MPI1
 l=0.13u
 w=1u
 ng=1
@@ -391,12 +301,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 1070 0 1 {name=l107 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 700 1100 0 0 {name=l108 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 740 1130 0 1 {name=l109 sig_type=std_logic lab=PDB}
-C {devices/lab_pin.sym} 740 1100 0 1 {name=l110 sig_type=std_logic lab=VDD}
-T {POR buffer} 780 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1100 0 0 {name=MNI1
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 960 0 0 {name=MNI1
 l=0.13u
 w=0.5u
 ng=1
@@ -404,12 +309,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1070 0 1 {name=l111 sig_type=std_logic lab=PDB}
-C {devices/lab_pin.sym} 1120 1100 0 0 {name=l112 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 1160 1130 0 1 {name=l113 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1160 1100 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {POR buffer} 1200 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1100 0 0 {name=MPI2
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 800 0 0 {name=MPI2
 l=0.13u
 w=1u
 ng=1
@@ -417,12 +317,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 1070 0 1 {name=l115 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1540 1100 0 0 {name=l116 sig_type=std_logic lab=PDB}
-C {devices/lab_pin.sym} 1580 1130 0 1 {name=l117 sig_type=std_logic lab=PORB}
-C {devices/lab_pin.sym} 1580 1100 0 1 {name=l118 sig_type=std_logic lab=VDD}
-T {POR buffer} 1620 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1100 0 0 {name=MNI2
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 960 0 0 {name=MNI2
 l=0.13u
 w=0.5u
 ng=1
@@ -430,12 +325,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2000 1070 0 1 {name=l119 sig_type=std_logic lab=PORB}
-C {devices/lab_pin.sym} 1960 1100 0 0 {name=l120 sig_type=std_logic lab=PDB}
-C {devices/lab_pin.sym} 2000 1130 0 1 {name=l121 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2000 1100 0 1 {name=l122 sig_type=std_logic lab=VSS}
-T {POR buffer} 2040 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1300 0 0 {name=MF
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 180 0 0 {name=MF
 l=0.5u
 w=10u
 ng=1
@@ -443,12 +333,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 1270 0 1 {name=l123 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 280 1300 0 0 {name=l124 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 320 1330 0 1 {name=l125 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 320 1300 0 1 {name=l126 sig_type=std_logic lab=VSS}
-T {follower replica at the density of MFT} 360 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1300 0 0 {name=MFH
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 0 0 0 {name=MFH
 l=0.13u
 w=8u
 ng=2
@@ -456,12 +341,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 1330 0 1 {name=l127 sig_type=std_logic lab=VD}
-C {devices/lab_pin.sym} 700 1300 0 0 {name=l128 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 740 1270 0 1 {name=l129 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 740 1300 0 1 {name=l130 sig_type=std_logic lab=VDD}
-T {follower drain switch, stops its leakage in standby} 780 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1300 0 0 {name=MFT
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 180 0 0 {name=MFT
 l=0.5u
 w=40u
 ng=8
@@ -469,12 +349,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1270 0 1 {name=l131 sig_type=std_logic lab=VD}
-C {devices/lab_pin.sym} 1120 1300 0 0 {name=l132 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1160 1330 0 1 {name=l133 sig_type=std_logic lab=VCMI}
-C {devices/lab_pin.sym} 1160 1300 0 1 {name=l134 sig_type=std_logic lab=VSS}
-T {VCMI source follower, about 20 uA, so that a pair swap cannot move VCMI for long} 1200 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=MFK
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 360 0 0 {name=MFK
 l=2u
 w=34.2u
 ng=6
@@ -482,12 +357,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 1270 0 1 {name=l135 sig_type=std_logic lab=VCMI}
-C {devices/lab_pin.sym} 1540 1300 0 0 {name=l136 sig_type=std_logic lab=KD}
-C {devices/lab_pin.sym} 1580 1330 0 1 {name=l137 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 1300 0 1 {name=l138 sig_type=std_logic lab=VSS}
-T {follower sink, 6 x MKD} 1620 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1300 0 0 {name=MKP
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 0 0 0 {name=MKP
 l=1u
 w=4.6u
 ng=1
@@ -495,12 +365,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2000 1330 0 1 {name=l139 sig_type=std_logic lab=KD}
-C {devices/lab_pin.sym} 1960 1300 0 0 {name=l140 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 2000 1270 0 1 {name=l141 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2000 1300 0 1 {name=l142 sig_type=std_logic lab=VDD}
-T {sink reference feed, 1.15 x core current} 2040 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=MKN
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 180 0 0 {name=MKN
 l=2u
 w=9u
 ng=1
@@ -508,12 +373,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 1270 0 1 {name=l143 sig_type=std_logic lab=KD}
-C {devices/lab_pin.sym} 2380 1300 0 0 {name=l144 sig_type=std_logic lab=W}
-C {devices/lab_pin.sym} 2420 1330 0 1 {name=l145 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 1300 0 1 {name=l146 sig_type=std_logic lab=VSS}
-T {subtracts as for IOTA, leaves about 2.5 uA} 2460 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=MKD
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 180 0 0 {name=MKD
 l=2u
 w=5.7u
 ng=1
@@ -521,39 +381,25 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 1470 0 1 {name=l147 sig_type=std_logic lab=KD}
-C {devices/lab_pin.sym} 280 1500 0 0 {name=l148 sig_type=std_logic lab=KD}
-C {devices/lab_pin.sym} 320 1530 0 1 {name=l149 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 1500 0 1 {name=l150 sig_type=std_logic lab=VSS}
-T {sink reference diode} 360 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 1500 0 0 {name=CV5
+C {sg13g2_pr/cap_cmim.sym} 3540 360 0 0 {name=CV5
 model=cap_cmim
 w=26u
 l=26u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1470 0 1 {name=l151 sig_type=std_logic lab=VCMI}
-C {devices/lab_pin.sym} 720 1530 0 1 {name=l152 sig_type=std_logic lab=VSS}
-T {VCMI decoupling} 780 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 1500 0 0 {name=CV6
+C {sg13g2_pr/cap_cmim.sym} 3620 360 0 0 {name=CV6
 model=cap_cmim
 w=26u
 l=26u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 1470 0 1 {name=l153 sig_type=std_logic lab=VCMI}
-C {devices/lab_pin.sym} 1140 1530 0 1 {name=l154 sig_type=std_logic lab=VSS}
-T {VCMI decoupling} 1200 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 1500 0 0 {name=CVG
+C {sg13g2_pr/cap_cmim.sym} 2160 330 0 0 {name=CVG
 model=cap_cmim
 w=26u
 l=26u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1470 0 1 {name=l155 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1560 1530 0 1 {name=l156 sig_type=std_logic lab=VSS}
-T {holds the follower gate} 1620 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1500 0 0 {name=MOFF5
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 180 0 0 {name=MOFF5
 l=0.13u
 w=0.5u
 ng=1
@@ -561,12 +407,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2000 1470 0 1 {name=l157 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1960 1500 0 0 {name=l158 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 2000 1530 0 1 {name=l159 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2000 1500 0 1 {name=l160 sig_type=std_logic lab=VSS}
-T {off clamp} 2040 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=MOFF6
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 180 0 0 {name=MOFF6
 l=0.13u
 w=0.5u
 ng=1
@@ -574,14 +415,346 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 1470 0 1 {name=l161 sig_type=std_logic lab=KD}
-C {devices/lab_pin.sym} 2380 1500 0 0 {name=l162 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 2420 1530 0 1 {name=l163 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 1500 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {off clamp} 2460 1540 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -200 -180 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -200 -160 0 0 {name=p3 lab=EN}
-C {devices/opin.sym} -200 -140 0 0 {name=p4 lab=IOTA}
-C {devices/opin.sym} -200 -120 0 0 {name=p5 lab=VCMI}
-C {devices/opin.sym} -200 -100 0 0 {name=p6 lab=PORB}
+C {devices/iopin.sym} -300 -160 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -300 560 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -240 100 0 0 {name=p3 lab=EN}
+C {devices/opin.sym} 3800 100 0 0 {name=p4 lab=IOTA}
+C {devices/opin.sym} 3800 260 0 0 {name=p5 lab=VCMI}
+C {devices/opin.sym} 960 880 0 0 {name=p6 lab=PORB}
+N -300 -160 3800 -160 {lab=VDD}
+N 0 700 960 700 {lab=VDD}
+N 220 770 220 700 {lab=VDD}
+N 220 800 230 800 {lab=VDD}
+N 230 800 230 770 {lab=VDD}
+N 230 770 220 770 {lab=VDD}
+N 580 770 580 700 {lab=VDD}
+N 580 800 590 800 {lab=VDD}
+N 590 800 590 770 {lab=VDD}
+N 590 770 580 770 {lab=VDD}
+N 780 770 780 700 {lab=VDD}
+N 780 800 790 800 {lab=VDD}
+N 790 800 790 770 {lab=VDD}
+N 790 770 780 770 {lab=VDD}
+N 940 -30 940 -160 {lab=VDD}
+N 940 0 950 0 {lab=VDD}
+N 950 0 950 -30 {lab=VDD}
+N 950 -30 940 -30 {lab=VDD}
+N 1200 -30 1200 -160 {lab=VDD}
+N 1200 0 1210 0 {lab=VDD}
+N 1210 0 1210 -30 {lab=VDD}
+N 1210 -30 1200 -30 {lab=VDD}
+N 1400 -30 1400 -160 {lab=VDD}
+N 1400 0 1410 0 {lab=VDD}
+N 1410 0 1410 -30 {lab=VDD}
+N 1410 -30 1400 -30 {lab=VDD}
+N 1660 -30 1660 -160 {lab=VDD}
+N 1660 0 1670 0 {lab=VDD}
+N 1670 0 1670 -30 {lab=VDD}
+N 1670 -30 1660 -30 {lab=VDD}
+N 1880 -30 1880 -160 {lab=VDD}
+N 1880 0 1890 0 {lab=VDD}
+N 1890 0 1890 -30 {lab=VDD}
+N 1890 -30 1880 -30 {lab=VDD}
+N 580 -30 580 -160 {lab=VDD}
+N 580 0 590 0 {lab=VDD}
+N 590 0 590 -30 {lab=VDD}
+N 590 -30 580 -30 {lab=VDD}
+N 400 -30 400 -160 {lab=VDD}
+N 400 0 410 0 {lab=VDD}
+N 410 0 410 -30 {lab=VDD}
+N 410 -30 400 -30 {lab=VDD}
+N 220 -30 220 -160 {lab=VDD}
+N 220 0 230 0 {lab=VDD}
+N 230 0 230 -30 {lab=VDD}
+N 230 -30 220 -30 {lab=VDD}
+N 20 -30 20 -160 {lab=VDD}
+N 20 0 30 0 {lab=VDD}
+N 30 0 30 -30 {lab=VDD}
+N 30 -30 20 -30 {lab=VDD}
+N 760 -30 760 -160 {lab=VDD}
+N 760 0 780 0 {lab=VDD}
+N 780 0 780 -40 {lab=VDD}
+N 780 -40 760 -40 {lab=VDD}
+N 2960 -30 2960 -160 {lab=VDD}
+N 2960 0 2970 0 {lab=VDD}
+N 2970 0 2970 -30 {lab=VDD}
+N 2970 -30 2960 -30 {lab=VDD}
+N 2460 -30 2460 -160 {lab=VDD}
+N 2460 0 2470 0 {lab=VDD}
+N 2470 0 2470 -30 {lab=VDD}
+N 2470 -30 2460 -30 {lab=VDD}
+N -300 560 3800 560 {lab=VSS}
+N 0 1060 960 1060 {lab=VSS}
+N 580 990 580 1060 {lab=VSS}
+N 580 960 590 960 {lab=VSS}
+N 590 960 590 990 {lab=VSS}
+N 590 990 580 990 {lab=VSS}
+N 780 990 780 1060 {lab=VSS}
+N 780 960 790 960 {lab=VSS}
+N 790 960 790 990 {lab=VSS}
+N 790 990 780 990 {lab=VSS}
+N 360 930 360 1060 {lab=VSS}
+N 180 800 170 800 {lab=VSS}
+N 170 800 170 1060 {lab=VSS}
+N 1200 450 1200 560 {lab=VSS}
+N 1200 420 1210 420 {lab=VSS}
+N 1210 420 1210 450 {lab=VSS}
+N 1210 450 1200 450 {lab=VSS}
+N 1880 450 1880 560 {lab=VSS}
+N 1880 300 1890 300 {lab=VSS}
+N 1890 300 1890 450 {lab=VSS}
+N 1890 450 1880 450 {lab=VSS}
+N 1880 180 1890 180 {lab=VSS}
+N 1890 180 1890 300 {lab=VSS}
+N 3220 390 3220 560 {lab=VSS}
+N 3300 390 3300 420 {lab=VSS}
+N 3300 420 3220 420 {lab=VSS}
+N 3380 390 3380 420 {lab=VSS}
+N 3380 420 3300 420 {lab=VSS}
+N 3460 390 3460 420 {lab=VSS}
+N 3460 420 3380 420 {lab=VSS}
+N 3540 390 3540 420 {lab=VSS}
+N 3540 420 3460 420 {lab=VSS}
+N 3620 390 3620 420 {lab=VSS}
+N 3620 420 3540 420 {lab=VSS}
+N 3100 390 3110 390 {lab=VSS}
+N 3110 390 3110 560 {lab=VSS}
+N 3100 360 3110 360 {lab=VSS}
+N 3110 360 3110 390 {lab=VSS}
+N 2960 390 2960 560 {lab=VSS}
+N 2960 360 2970 360 {lab=VSS}
+N 2970 360 2970 390 {lab=VSS}
+N 2970 390 2960 390 {lab=VSS}
+N 2060 210 2060 240 {lab=VSS}
+N 2060 240 1890 240 {lab=VSS}
+N 2060 180 2070 180 {lab=VSS}
+N 2070 180 2070 210 {lab=VSS}
+N 2070 210 2060 210 {lab=VSS}
+N 2960 180 2970 180 {lab=VSS}
+N 2970 180 2970 360 {lab=VSS}
+N 2780 180 2790 180 {lab=VSS}
+N 2790 180 2790 250 {lab=VSS}
+N 2790 250 2970 250 {lab=VSS}
+N 2780 210 2790 210 {lab=VSS}
+N 2620 180 2630 180 {lab=VSS}
+N 2630 180 2630 240 {lab=VSS}
+N 2630 240 2790 240 {lab=VSS}
+N 2620 210 2630 210 {lab=VSS}
+N 2460 180 2470 180 {lab=VSS}
+N 2470 180 2470 240 {lab=VSS}
+N 2470 240 2630 240 {lab=VSS}
+N 2460 210 2470 210 {lab=VSS}
+N 2280 180 2330 180 {lab=VSS}
+N 2330 180 2330 190 {lab=VSS}
+N 2330 190 2410 190 {lab=VSS}
+N 2410 190 2410 220 {lab=VSS}
+N 2410 220 2470 220 {lab=VSS}
+N 2280 210 2290 210 {lab=VSS}
+N 2290 210 2290 180 {lab=VSS}
+N 2160 360 2160 370 {lab=VSS}
+N 2160 370 1890 370 {lab=VSS}
+N 1060 350 1060 560 {lab=VSS}
+N 1520 350 1520 560 {lab=VSS}
+N 760 350 760 560 {lab=VSS}
+N 760 320 770 320 {lab=VSS}
+N 770 320 770 350 {lab=VSS}
+N 770 350 760 350 {lab=VSS}
+N 1660 180 1670 180 {lab=VSS}
+N 1670 180 1670 240 {lab=VSS}
+N 1670 240 1890 240 {lab=VSS}
+N 1660 210 1670 210 {lab=VSS}
+N 1200 180 1210 180 {lab=VSS}
+N 1210 180 1210 350 {lab=VSS}
+N 1210 350 1060 350 {lab=VSS}
+N 1400 210 1400 240 {lab=VSS}
+N 1400 240 1210 240 {lab=VSS}
+N 1400 180 1410 180 {lab=VSS}
+N 1410 180 1410 210 {lab=VSS}
+N 1410 210 1400 210 {lab=VSS}
+N 940 210 940 350 {lab=VSS}
+N 940 350 1060 350 {lab=VSS}
+N 940 180 950 180 {lab=VSS}
+N 950 180 950 210 {lab=VSS}
+N 950 210 940 210 {lab=VSS}
+N 220 210 220 560 {lab=VSS}
+N 220 180 230 180 {lab=VSS}
+N 230 180 230 210 {lab=VSS}
+N 230 210 220 210 {lab=VSS}
+N 20 210 20 240 {lab=VSS}
+N 20 240 220 240 {lab=VSS}
+N 20 180 30 180 {lab=VSS}
+N 30 180 30 240 {lab=VSS}
+N 340 -90 2400 -90 {lab=PB}
+N 900 0 890 0 {lab=PB}
+N 890 0 890 -90 {lab=PB}
+N 1160 0 1150 0 {lab=PB}
+N 1150 0 1150 -90 {lab=PB}
+N 1200 30 1200 40 {lab=PB}
+N 1200 40 1150 40 {lab=PB}
+N 1150 40 1150 0 {lab=PB}
+N 1360 0 1350 0 {lab=PB}
+N 1350 0 1350 -90 {lab=PB}
+N 1620 0 1610 0 {lab=PB}
+N 1610 0 1610 -90 {lab=PB}
+N 1840 0 1830 0 {lab=PB}
+N 1830 0 1830 -90 {lab=PB}
+N 360 0 350 0 {lab=PB}
+N 350 0 350 -90 {lab=PB}
+N 2420 0 2400 0 {lab=PB}
+N 2400 0 2400 -90 {lab=PB}
+N 1200 150 1200 40 {lab=PB}
+N 760 30 770 30 {lab=PB}
+N 770 30 770 -90 {lab=PB}
+N 1200 270 1200 210 {lab=RS}
+N 1200 390 1200 330 {lab=RX}
+N 1880 390 1880 330 {lab=RV}
+N 2960 150 2960 30 {lab=VD}
+N 1880 210 1880 270 {lab=VR}
+N 1840 300 1830 300 {lab=VR}
+N 1830 300 1830 260 {lab=VR}
+N 1830 260 1880 260 {lab=VR}
+N 780 830 780 880 {lab=PORB}
+N 780 880 960 880 {lab=PORB}
+N 780 930 780 880 {lab=PORB}
+N 580 930 580 830 {lab=PDB}
+N 740 800 660 800 {lab=PDB}
+N 660 800 660 860 {lab=PDB}
+N 660 860 580 860 {lab=PDB}
+N 740 960 730 960 {lab=PDB}
+N 730 960 730 800 {lab=PDB}
+N 400 30 530 30 {lab=SU}
+N 530 30 530 0 {lab=SU}
+N 530 0 540 0 {lab=SU}
+N 220 30 220 60 {lab=SU}
+N 220 60 400 60 {lab=SU}
+N 400 60 400 30 {lab=SU}
+N 220 150 220 60 {lab=SU}
+N 360 870 360 860 {lab=PD}
+N 360 860 220 860 {lab=PD}
+N 220 860 220 830 {lab=PD}
+N 540 800 360 800 {lab=PD}
+N 360 800 360 860 {lab=PD}
+N 540 960 530 960 {lab=PD}
+N 530 960 530 800 {lab=PD}
+N 2780 150 2910 150 {lab=KD}
+N 2910 150 2910 360 {lab=KD}
+N 2910 360 2920 360 {lab=KD}
+N 2620 150 2620 140 {lab=KD}
+N 2620 140 2780 140 {lab=KD}
+N 2780 140 2780 150 {lab=KD}
+N 2580 180 2570 180 {lab=KD}
+N 2570 180 2570 140 {lab=KD}
+N 2570 140 2620 140 {lab=KD}
+N 2460 150 2460 140 {lab=KD}
+N 2460 140 2570 140 {lab=KD}
+N 2460 30 2460 140 {lab=KD}
+N 900 180 890 180 {lab=NA}
+N 890 180 890 140 {lab=NA}
+N 890 140 940 140 {lab=NA}
+N 940 140 940 150 {lab=NA}
+N 940 30 940 140 {lab=NA}
+N 760 290 760 180 {lab=NA}
+N 760 180 890 180 {lab=NA}
+N 1160 180 1000 180 {lab=NA}
+N 1000 180 1000 140 {lab=NA}
+N 1000 140 940 140 {lab=NA}
+N 1060 290 1060 180 {lab=NA}
+N 580 30 580 180 {lab=NA}
+N 580 180 760 180 {lab=NA}
+N 3620 330 3620 260 {lab=VCMI}
+N 3620 260 3800 260 {lab=VCMI}
+N 3540 330 3540 320 {lab=VCMI}
+N 3540 320 3620 320 {lab=VCMI}
+N 3460 330 3460 320 {lab=VCMI}
+N 3460 320 3540 320 {lab=VCMI}
+N 3380 330 3380 320 {lab=VCMI}
+N 3380 320 3460 320 {lab=VCMI}
+N 3300 330 3300 320 {lab=VCMI}
+N 3300 320 3380 320 {lab=VCMI}
+N 3220 330 3220 320 {lab=VCMI}
+N 3220 320 3300 320 {lab=VCMI}
+N 3100 330 3100 320 {lab=VCMI}
+N 3100 320 3220 320 {lab=VCMI}
+N 2960 330 2960 320 {lab=VCMI}
+N 2960 320 3100 320 {lab=VCMI}
+N 2960 210 2960 320 {lab=VCMI}
+N 1400 150 1400 30 {lab=W}
+N 1360 180 1350 180 {lab=W}
+N 1350 180 1350 140 {lab=W}
+N 1350 140 1400 140 {lab=W}
+N 1620 180 1460 180 {lab=W}
+N 1460 180 1460 140 {lab=W}
+N 1460 140 1400 140 {lab=W}
+N 1520 290 1520 180 {lab=W}
+N 2020 180 1940 180 {lab=W}
+N 1940 180 1940 140 {lab=W}
+N 1940 140 1610 140 {lab=W}
+N 1610 140 1610 180 {lab=W}
+N 2420 180 2340 180 {lab=W}
+N 2340 180 2340 140 {lab=W}
+N 2340 140 1940 140 {lab=W}
+N 1880 150 1880 30 {lab=VG}
+N 1840 180 1830 180 {lab=VG}
+N 1830 180 1830 130 {lab=VG}
+N 1830 130 1880 130 {lab=VG}
+N 2060 150 2060 130 {lab=VG}
+N 2060 130 1880 130 {lab=VG}
+N 2280 150 2280 130 {lab=VG}
+N 2280 130 2060 130 {lab=VG}
+N 2160 300 2160 130 {lab=VG}
+N 2920 180 2840 180 {lab=VG}
+N 2840 180 2840 130 {lab=VG}
+N 2840 130 2280 130 {lab=VG}
+N -20 180 -240 180 {lab=EN}
+N -240 180 -240 100 {lab=EN}
+N -20 0 -30 0 {lab=EN}
+N -30 0 -30 180 {lab=EN}
+N 180 180 80 180 {lab=EN}
+N 80 180 80 140 {lab=EN}
+N 80 140 -30 140 {lab=EN}
+N 180 0 170 0 {lab=EN}
+N 170 0 170 180 {lab=EN}
+N 720 0 640 0 {lab=EN}
+N 640 0 640 -40 {lab=EN}
+N 640 -40 170 -40 {lab=EN}
+N 170 -40 170 0 {lab=EN}
+N 1160 420 710 420 {lab=EN}
+N 710 420 710 0 {lab=EN}
+N 1660 150 1660 100 {lab=IOTA}
+N 1660 100 3800 100 {lab=IOTA}
+N 1660 30 1660 100 {lab=IOTA}
+N 20 150 20 30 {lab=ENB}
+N 720 320 110 320 {lab=ENB}
+N 110 320 110 130 {lab=ENB}
+N 110 130 20 130 {lab=ENB}
+N 2240 180 2120 180 {lab=ENB}
+N 2120 180 2120 250 {lab=ENB}
+N 2120 250 700 250 {lab=ENB}
+N 700 250 700 320 {lab=ENB}
+N 2740 180 2680 180 {lab=ENB}
+N 2680 180 2680 120 {lab=ENB}
+N 2680 120 2230 120 {lab=ENB}
+N 2230 120 2230 180 {lab=ENB}
+N 2920 0 2710 0 {lab=ENB}
+N 2710 0 2710 120 {lab=ENB}
+N 2710 120 2680 120 {lab=ENB}
+N 3060 360 3020 360 {lab=ENB}
+N 3020 360 3020 240 {lab=ENB}
+N 3020 240 2900 240 {lab=ENB}
+N 2900 240 2900 0 {lab=ENB}
+C {devices/lab_wire.sym} 1200 230 0 0 {name=l1 sig_type=std_logic lab=RS}
+C {devices/lab_wire.sym} 1200 390 0 0 {name=l2 sig_type=std_logic lab=RX}
+C {devices/lab_wire.sym} 1880 360 0 0 {name=l3 sig_type=std_logic lab=RV}
+C {devices/lab_wire.sym} 2960 70 0 0 {name=l4 sig_type=std_logic lab=VD}
+C {devices/lab_wire.sym} 1850 260 0 0 {name=l5 sig_type=std_logic lab=VR}
+C {devices/lab_wire.sym} 700 800 0 0 {name=l6 sig_type=std_logic lab=PDB}
+C {devices/lab_wire.sym} 310 60 0 0 {name=l7 sig_type=std_logic lab=SU}
+C {devices/lab_wire.sym} 450 800 0 0 {name=l8 sig_type=std_logic lab=PD}
+C {devices/lab_wire.sym} 2700 140 0 0 {name=l9 sig_type=std_logic lab=KD}
+C {devices/lab_wire.sym} 670 180 0 0 {name=l10 sig_type=std_logic lab=NA}
+C {devices/lab_wire.sym} 2140 140 0 0 {name=l11 sig_type=std_logic lab=W}
+C {devices/lab_wire.sym} 2560 130 0 0 {name=l12 sig_type=std_logic lab=VG}
+C {devices/lab_wire.sym} 1410 250 0 0 {name=l13 sig_type=std_logic lab=ENB}
+C {devices/lab_wire.sym} 480 700 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} 480 1060 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 1370 -90 0 0 {name=l16 sig_type=std_logic lab=PB}
