@@ -4,11 +4,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := switches mdac ota comparator ladder bias phasegen header
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout extracted layout-png schematic-png test pytest signoff clean crossings duty
+.PHONY: all netlists fixtures layout extracted layout-png schematic-png test pytest signoff clean crossings duty model-check
 
 JOBS ?= 4
 
-all: netlists layout extracted
+all: netlists fixtures layout extracted
 
 -include rtl/logic.mk
 -include flow/flow.mk
@@ -50,11 +50,18 @@ schematic-png:
 	$(PYTHON_EXE) layout/plot_schematic.py xschem/ota.sch doc/ota_schematic.png --width 1800
 	$(PYTHON_EXE) layout/plot_schematic.py xschem/comparator.sch doc/comparator_schematic.png --width 2000
 
-# Bias and comparators as bench fixtures of the core's own configuration, where they are no cells.
-# xschem comments out the top cell's .subckt and .ends, so they are restored here.
+# Leaf cells as bench fixtures: bias and comparators in the core's own configuration, where they are no
+# cells, and every leaf in the model's own check. xschem comments out the top cell's .subckt and .ends, so
+# they are restored here.
+fixtures: $(CELLS:%=build/fixture/%.spice)
+
 build/fixture/%.spice: build/xschem/%.spice
 	@mkdir -p $(@D)
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+# The model at the typical corner on the schematics, outside signoff (the planted model fault)
+model-check: fixtures
+	python3 -m model.check tt_27C_1v20
 
 # The project's test command: unit tests, then the whole sign-off
 test: all pytest signoff

@@ -1,28 +1,32 @@
-* comparator_trip: trip point of the HI and LO comparators, for mismatch runs
+* comparator_trip: trip points of the HI and LO comparators by bisection, one strobe a trial
+.param vdd=1.2 vref=0.4 vcm=0.55
 vdd vdd 0 {vdd}
-rhalf1 vdd half 1meg
-rhalf2 half 0 1meg
-vclk clks 0 pulse(0 {vdd} 20n 1n 1n 4n 100n)
+vclk clks 0 pulse(0 {vdd} 10n 1n 1n 15n 100n)
 rclk clks clk 50
 
 * thresholds as the ladder taps give them
-vrefp refps 0 0.60
-vrefn refns 0 0.50
+vrefp refps 0 {vcm+vref/8}
+vrefn refns 0 {vcm-vref/8}
 rrefp refps refp 10
 rrefn refns refn 10
 crefp refp 0 100n
 crefn refn 0 100n
 
-* One ramp of the differential input from -130 mV to +130 mV over 260 strobes, onto the OTA-side load,
-* crosses the LO threshold near -100 mV and the HI threshold near +100 mV.
-vip ips 0 pwl(0 0.485 100n 0.485 26.1u 0.615)
-vin ins 0 pwl(0 0.615 100n 0.615 26.1u 0.485)
-rip ips ip 500
-rin ins in 500
-cip ip 0 0.5p
-cin in 0 0.5p
-xhi vdd 0 ip in refp refn clk hip hin comparator
-xlo vdd 0 ip in refn refp clk lop lon comparator
+* each comparator has its own differential input, set by the search, onto the OTA-side load
+vhip hips 0 {vcm}
+vhin hins 0 {vcm}
+vlop lops 0 {vcm}
+vlon lons 0 {vcm}
+rhip hips hip_in 500
+rhin hins hin_in 500
+rlop lops lop_in 500
+rlon lons lon_in 500
+chip hip_in 0 0.5p
+chin hin_in 0 0.5p
+clop lop_in 0 0.5p
+clon lon_in 0 0.5p
+xhi vdd 0 hip_in hin_in refp refn clk hip hin comparator
+xlo vdd 0 lop_in lon_in refn refp clk lop lon comparator
 
 * next stage: one kit gate input per output
 xl1 o1 hip vdd 0 sg13g2_inv_1
@@ -33,21 +37,62 @@ xl4 o4 lon vdd 0 sg13g2_inv_1
 * The strobe edge stops ngspice at the default tolerance in some mismatch samples.
 .option reltol=1e-4
 
+.csparam vddval={vdd}
+.csparam vcmval={vcm}
 .control
 set num_threads=1
-save half clk hip lop ip in ips ins
-tran 1n 26.2u
+save hip lop
 
-* The settled input 10 ns before the first strobe that flips each comparator is its trip point.
-let vdiff = v(ips) - v(ins)
-meas tran t_hi when v(hip)=v(half) rise=1
-meas tran t_lo when v(lop)=v(half) rise=1
-let at_hi = t_hi - 12n
-let at_lo = t_lo - 12n
-meas tran trip_hi find vdiff at=$&at_hi
-meas tran trip_lo find vdiff at=$&at_lo
-let trip_hi_mv = 1e3 * trip_hi
-let trip_lo_mv = 1e3 * trip_lo
+* Each trial starts from the operating point with CLK low and strobes once. HI trips between
+* 0 and +250 mV, LO between -250 mV and 0; 16 halvings leave 4 uV.
+let hi_below = 0
+let hi_above = 0.25
+let lo_below = -0.25
+let lo_above = 0
+let trial = 0
+while trial < 16
+  let hi_try = (hi_below + hi_above)/2
+  let lo_try = (lo_below + lo_above)/2
+  let v_hip = vcmval + hi_try/2
+  let v_hin = vcmval - hi_try/2
+  let v_lop = vcmval + lo_try/2
+  let v_lon = vcmval - lo_try/2
+  alter @vhip[dc] = $&v_hip
+  alter @vhin[dc] = $&v_hin
+  alter @vlop[dc] = $&v_lop
+  alter @vlon[dc] = $&v_lon
+  tran 0.1n 24n
+  meas tran hi_out find v(hip) at=23n
+  meas tran lo_out find v(lop) at=23n
+  if hi_out > vddval/2
+    let hi_above = hi_try
+  else
+    let hi_below = hi_try
+  end
+  if lo_out > vddval/2
+    let lo_above = lo_try
+  else
+    let lo_below = lo_try
+  end
+
+  let trial = trial + 1
+end
+
+* A search that never saw both decisions ends on its bound.
+let trip_hi_mv = 500*(hi_below + hi_above)
+let trip_lo_mv = 500*(lo_below + lo_above)
+if hi_below = 0
+  echo "error: HI decided high at every trial"
+end
+if hi_above = 0.25
+  echo "error: HI never decided high"
+end
+if lo_below = -0.25
+  echo "error: LO decided high at every trial"
+end
+if lo_above = 0
+  echo "error: LO never decided high"
+end
 echo "trip_hi_mv = $&trip_hi_mv"
 echo "trip_lo_mv = $&trip_lo_mv"
 .endc

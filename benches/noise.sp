@@ -69,6 +69,17 @@ lsump dcn xcore.sump 1e9
 bcm srv 0 v=max(0.05,min(1.0,v(iota)+20*((v(outp)+v(outn))/2-v(vcm))))
 lcm srv xcore.xota.ctrl 1e9
 
+* A third comparator, strobed, for the comparator's own noise. A StrongARM has no operating point while it
+* decides, so this one is held at the instant of decision: its input sits at the HI threshold, 1e9 H
+* inductors pin both integrating nodes at mid-rail and short the latch outputs together, at DC only.
+xcmpnoise vdd 0 cninp cninn vth5 vth3 vdd cnop cnon comparator
+vcninp cninp 0 dc {vcm+vref/8} ac 1
+vcninn cninn 0 {vcm-vref/8}
+vcnmid cnmid 0 {vdd/2}
+lcnxl cnmid xcmpnoise.xl 1e9
+lcnxr cnmid xcmpnoise.xr 1e9
+lcnbalance xcmpnoise.ol xcmpnoise.or 1e9
+
 .csparam vddval={vdd}
 .control
 set num_threads=1
@@ -92,5 +103,11 @@ foreach state 1 2
   let total_uv = 1e6*onoise_total
   echo "noise_{$label}_uv = $&total_uv"
 end
+
+* The comparator integrates its input for well under a nanosecond before the latch regenerates, so its
+* input-referred noise is taken over a band to 1 GHz.
+noise v(xcmpnoise.xl,xcmpnoise.xr) vcninp dec 20 1k 1g
+let comparator_noise_uv = 1e6*inoise_total
+echo "comparator_noise_uv = $&comparator_noise_uv"
 .endc
 .end

@@ -1,5 +1,7 @@
 """Ideal decisions of the 1.5-bit cyclic stage and the digital correction."""
 
+import numpy as np
+
 VREF = 0.4
 BITS = 10
 CYCLES = 10
@@ -27,19 +29,21 @@ def stage_decisions(x, vref=VREF, cycles=CYCLES, high_offset=0.0, low_offset=0.0
 
 
 def correct(decisions):
-    """CODE = 512 + sum over k = 1..9 of D(k) 2^(9-k), less 1 where D10 = -1."""
+    """CODE = 512 + sum over k = 1..9 of D(k) 2^(9-k), less 1 where D10 = -1.
+
+    Each decision may be a number or a numpy array of them, for many conversions at once.
+    """
     decisions = list(decisions)
     if len(decisions) != CYCLES:
         raise ValueError(f"need {CYCLES} decisions, got {len(decisions)}")
     for d in decisions:
-        if isinstance(d, bool) or d not in (-1, 0, 1):
+        if isinstance(d, bool) or np.asarray(d).dtype == bool or not np.all(np.isin(d, (-1, 0, 1))):
             raise ValueError(f"decision {d!r} is not -1, 0 or 1")
     code = 2 ** (BITS - 1)
     for k, d in enumerate(decisions[:-1], start=1):
-        code += d * 2 ** (BITS - 1 - k)
-    if decisions[-1] == -1:
-        code -= 1
-    return code
+        code = code + np.asarray(d) * 2 ** (BITS - 1 - k)
+    code = code - (np.asarray(decisions[-1]) == -1)
+    return int(code) if np.ndim(code) == 0 else code
 
 
 def ideal_code(x, vref=VREF):

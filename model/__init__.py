@@ -1,0 +1,1 @@
+"""Behavioural model of the converter and the runs that give its parameters."""

@@ -1,0 +1,66 @@
+"""model_mc: the block runs of one mismatch sample, then the model's DNL, INL and SNDR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.linearity import CODES, dnl_inl, sndr_db, transition_levels
+from measure.records import RecordError
+
+from .blocks import SimulationError, block_figures, stage_from
+from .stage import convert
+
+# 4096-point coherent record of a sine at -1 dBFS in bin 2047, just below Nyquist; the odd bin puts each
+# of the 4096 samples at a phase of its own
+POINTS = 4096
+SIGNAL_BIN = 2047
+LEVEL_DBFS = -1.0
+
+# static ramp, 64 points an LSB, 64 LSB past both ends of the full scale so that an offset keeps both end codes
+RAMP_PER_LSB = 64
+RAMP_BEYOND_LSB = 64
+
+
+def linearity(stage):
+    """Worst DNL and INL in LSB of the noiseless stage, from its transition levels on a fine ramp."""
+    lsb = 2 * stage.vref / CODES
+    beyond = RAMP_BEYOND_LSB * lsb
+    inputs = np.arange(-stage.vref - beyond, stage.vref + beyond, lsb / RAMP_PER_LSB)
+    dnl, inl = dnl_inl(transition_levels(inputs, convert(inputs, stage.noiseless())))
+    return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
+
+
+def sndr(stage, rng):
+    """SNDR in dB of the stage with its noise for the near-Nyquist sine."""
+    amplitude = stage.vref * 10 ** (LEVEL_DBFS / 20)
+    phase = 2 * np.pi * SIGNAL_BIN * np.arange(POINTS) / POINTS
+    return sndr_db(convert(amplitude * np.sin(phase), stage, rng), SIGNAL_BIN)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    try:
+        blocks = block_figures(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder / "blocks")
+        stage = stage_from(blocks, temperature, vref)
+        dnl, inl = linearity(stage)
+        sndr_value = sndr(stage, np.random.default_rng(seed))
+    except (SimulationError, RecordError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in blocks.items():
+        print(f"{name} = {value:.6g}")
+    print(f"dnl_lsb = {dnl:.4f}")
+    print(f"inl_lsb = {inl:.4f}")
+    print(f"sndr_db = {sndr_value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
