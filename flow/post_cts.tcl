@@ -1,0 +1,5 @@
+# Input and output budgets count from the built tree, so the SDC is read again before timing repair.
+set ::clock_tree_built 1
+source $::env(ASCYCLE_SDC)
+repair_timing_helper
+detailed_placement
