@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := switches mdac ota comparator ladder bias phasegen header
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists fixtures layout extracted layout-png schematic-png test pytest signoff clean crossings duty model-check
+.PHONY: all netlists fixtures layout extracted layout-png schematic-png plots test pytest signoff clean crossings duty model-check
 
 JOBS ?= 4
 
@@ -44,6 +44,12 @@ PYTHON_EXE ?= python3
 
 layout-png: build/layout/mdac_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/mdac_core_layout.png
+
+# The datasheet's curves, from the run folders of a whole sign-off run
+RUN ?= build/signoff/ascycle
+
+plots:
+	python3 -m measure.plots $(RUN) doc
 
 # Pictures of the OTA and comparator schematics (needs rsvg-convert, Debian's librsvg2-bin)
 schematic-png:

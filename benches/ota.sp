@@ -444,5 +444,29 @@ echo "iota_ua = $&iota_ua"
 meas tran vcmi_v avg v(vcmi) from=100n to=290n
 let outcm = (v(outp)+v(outn))/2
 meas tran out_cm_v avg outcm from=100n to=290n
+
+* open-loop gain in amplify against output from -0.45 V to +0.45 V, for the datasheet (make plots); the DAC
+* plates follow the sign, and each point prints a line "swing VOUT GAIN_DB"
+alter @vfb[dc] = $&vddval
+alter @vfbb[dc] = 0
+alter @vdac[dc] = $&vddval
+alter @vdacb[dc] = 0
+alter @vcso[dc] = 0
+alter @vcsob[dc] = $&vddval
+alter @vbrkp[acmag] = 1
+alter @vbrkn[acmag] = 1
+foreach target -0.45 -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45
+  if $target < 0
+    alter @vrefpx[pwl] = [ 0 0.35 300n 0.35 301n 0.55 ]
+    alter @vrefnx[pwl] = [ 0 0.75 300n 0.75 301n 0.55 ]
+  else
+    alter @vrefpx[pwl] = [ 0 0.75 300n 0.75 301n 0.55 ]
+    alter @vrefnx[pwl] = [ 0 0.35 300n 0.35 301n 0.55 ]
+  end
+  alter @vtarget[dc] = $target
+  ac lin 1 100 100
+  let swing_db = db((v(oap)-v(oan))/(v(inp)-v(inn)))
+  echo "swing $target $&swing_db"
+end
 .endc
 .end

@@ -82,6 +82,12 @@ if error4 > error2
   let worst = error4
 end
 echo "error_mv = $&worst"
+
+* both full-scale steps, for the datasheet (make plots)
+set wr_singlescale
+set wr_vecnames
+wrdata residue.txt vout vref_pins v(asum) v(bsum)
+
 echo "error_up_mv = $&error2"
 echo "error_down_mv = $&error4"
 echo "step_up_from_v = $&start2"

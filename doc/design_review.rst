@@ -20,8 +20,8 @@ the plan and were checked against the built design.
        cycles and adder weights were never exercised.
      - Serious
      - Inputs at -0.3700 + k x 0.04933 V and the wake-up input at +0.2963 V, off the grid.
-     - converter and wakeup benches; a planted logic fault that drops a low adder weight (not built yet,
-       listed in signoff/pending).
+     - converter and wakeup benches; the planted logic fault drop_low_weight.patch, which drops D9's weight
+       in the adder and fails the logic bench.
    * - R2
      - With CLK running and EN low, every flip-flop of the logic kept toggling, near 9 uA at ff, 1.32 V, 85 C.
      - Serious
@@ -62,7 +62,7 @@ the plan and were checked against the built design.
      - The OTA noise line of the budget was too low.
      - Moderate
      - Budget corrected; the transfer cycle is dropped if the model shows under 1.5 dB of SNDR margin.
-     - sndr row of the model (not built yet).
+     - sndr row of the model (model_mc bench, 30 mismatch samples a corner).
    * - R8
      - The CI time was over 300 CPU-minutes.
      - Moderate
@@ -118,8 +118,7 @@ Review of the first build
 -------------------------
 
 The first landing of the whole converter was read again, and three benches were run with more nodes saved.
-Each finding gives its severity, the fix that the design carries and the run or row that covers it. V6 and
-V10 belong to the model and schematic work that follows and stay open here.
+Each finding gives its severity, the fix that the design carries and the run or row that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -179,8 +178,12 @@ V10 belong to the model and schematic work that follows and stay open here.
    * - V6
      - The schematics have no wires.
      - Moderate
-     - Open: the analog leaves are redrawn with the model work that follows.
-     - Listed in signoff/pending (schematics-drawn).
+     - Every analog leaf is drawn with wires, signal left to right, differential halves mirrored, the
+       supplies at the top and bottom and the reason for each size beside its device; phasegen keeps labels
+       between its function groups only. Each redrawn schematic netlists to exactly the lines it did before
+       (sorted, comments dropped), so LVS and every figure are unchanged.
+     - The OTA and comparator schematics in doc/datasheet.md (make schematic-png); LVS of the core in
+       signoff/mdac_core.toml.
    * - V7
      - Every switch had its own n-well on terminal A, four of them on each summing node.
      - Moderate
@@ -203,9 +206,9 @@ V10 belong to the model and schematic work that follows and stay open here.
    * - V10
      - model_mc could not see capacitor mismatch.
      - Serious
-     - Open for the model work: the ratio is measured by a charge-transfer run. The cap_ratio bench is that
-       run; its ratios change with the mismatch seed (doc/benches.md).
-     - Listed in signoff/pending (model-benches).
+     - Every model_mc sample measures each pair's Cs/Cf with the cap_ratio deck, a charge-transfer run of
+       the array with that sample's mismatch, and the model takes the ratios from it.
+     - tests/test_model.py (the measured ratios change with the seed); rows dnl, sndr and inl_stretch.
    * - V11
      - The repairs' own figures were judged by nothing.
      - Serious

@@ -60,12 +60,19 @@ def endpoint_errors(inputs, codes):
 
 
 def figures(inputs, codes):
+    """Worst code error after the endpoint fit, and the fit's gain error and offset.
+
+    The offset is the fitted code at 0 V against 511.75, where a perfect converter's line through the
+    middle of its codes passes (its first transition lies a quarter LSB below 0 V).
+    """
     if len(codes) < RAMP_POINTS:
         raise RecordError(f"{len(codes)} codes, expected {RAMP_POINTS}")
     errors, slope = endpoint_errors(inputs[:RAMP_POINTS], codes[:RAMP_POINTS])
+    at_zero = codes[0] - slope * inputs[0]
     return {
         "code_error_lsb": float(np.max(np.abs(errors))),
         "gain_error_pct": float(100 * (slope / LSB_PER_VOLT - 1)),
+        "offset_lsb": float(at_zero - 511.75),
         "codes_read": len(codes),
     }
 

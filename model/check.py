@@ -75,8 +75,8 @@ def main(argv=None):
     try:
         blocks = block_figures(args.dir / "header.spice", args.dir / "cells.spice", args.dir)
         stage = stage_from(blocks, entry["temp"], entry["params"]["vref"])
-        dnl, inl = linearity(stage)
-        figures = {"dnl_lsb": dnl, "inl_lsb": inl, "sndr_db": sndr(stage, np.random.default_rng(1))}
+        figures = linearity(stage)
+        figures["sndr_db"] = sndr(stage, np.random.default_rng(1))
     except (SimulationError, RecordError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

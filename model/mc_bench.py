@@ -18,18 +18,23 @@ POINTS = 4096
 SIGNAL_BIN = 2047
 LEVEL_DBFS = -1.0
 
-# static ramp, 64 points an LSB, 64 LSB past both ends of the full scale so that an offset keeps both end codes
-RAMP_PER_LSB = 64
+# static ramp, 256 points an LSB, 64 LSB past both ends of the full scale so that an offset keeps both end codes
+RAMP_PER_LSB = 256
 RAMP_BEYOND_LSB = 64
 
 
 def linearity(stage):
-    """Worst DNL and INL in LSB of the noiseless stage, from its transition levels on a fine ramp."""
+    """Worst DNL and INL in LSB of the noiseless stage, from its transition levels on a fine ramp, with its
+    offset (the middle transition against its ideal place, a quarter LSB below 0 V) and gain error."""
     lsb = 2 * stage.vref / CODES
     beyond = RAMP_BEYOND_LSB * lsb
     inputs = np.arange(-stage.vref - beyond, stage.vref + beyond, lsb / RAMP_PER_LSB)
-    dnl, inl = dnl_inl(transition_levels(inputs, convert(inputs, stage.noiseless())))
-    return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
+    levels = transition_levels(inputs, convert(inputs, stage.noiseless()))
+    dnl, inl = dnl_inl(levels)
+    offset = levels[CODES // 2 - 1] / lsb + 0.25
+    gain_error = (levels[-1] - levels[0]) / ((CODES - 2) * lsb) - 1
+    return {"dnl_lsb": float(np.max(np.abs(dnl))), "inl_lsb": float(np.max(np.abs(inl))),
+            "offset_lsb": float(offset), "gain_error_pct": float(100 * gain_error)}
 
 
 def sndr(stage, rng):
@@ -48,17 +53,16 @@ def main():
     try:
         blocks = block_figures(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder / "blocks")
         stage = stage_from(blocks, temperature, vref)
-        dnl, inl = linearity(stage)
-        sndr_value = sndr(stage, np.random.default_rng(seed))
+        figures = linearity(stage)
+        figures["sndr_db"] = sndr(stage, np.random.default_rng(seed))
     except (SimulationError, RecordError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     for name, value in blocks.items():
         print(f"{name} = {value:.6g}")
-    print(f"dnl_lsb = {dnl:.4f}")
-    print(f"inl_lsb = {inl:.4f}")
-    print(f"sndr_db = {sndr_value:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

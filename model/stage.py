@@ -32,9 +32,9 @@ class Stage:
     threshold_high: float       # comparator trip points
     threshold_low: float
     ota_offset: float           # input-referred
-    noise_sampling: float       # kT/C of the input sampled on pair A
-    noise_transfer: float       # estimate from .noise, transfer state, sampled by the tracking pair
-    noise_amplify: float        # estimate from .noise, amplify state, sampled by the tracking pair
+    noise_sampling: float       # kT/C of each sampling event on a pair (input on pair A, output on the tracking pair)
+    noise_transfer: float       # estimate from .noise, OTA and switches in the transfer state
+    noise_amplify: float        # estimate from .noise, OTA and switches in the amplify state
     noise_comparator: float     # estimate, input-referred
 
     def noiseless(self):
@@ -71,19 +71,21 @@ def decide(v, stage, rng):
 
 
 def transfer(x, stage, rng):
-    """C0: pair A samples x and closes around the OTA with both capacitors, so the output is x."""
+    """C0: pair A samples x and closes around the OTA with both capacitors, so the output is x, which
+    pair B samples."""
     sampled = x + noise(rng, stage.noise_sampling, np.shape(x))
     loop = open_loop_gain(stage, sampled) * stage.feedback_transfer
     out = (sampled + stage.ota_offset / stage.feedback_transfer) / (1 + 1 / loop)
-    return out + noise(rng, stage.noise_transfer, np.shape(x))
+    return out + noise(rng, np.hypot(stage.noise_transfer, stage.noise_sampling), np.shape(x))
 
 
 def amplify(v, d, ratio, stage, rng):
-    """C1 to C9: the pair that tracked v flips Cf around the OTA and puts D vref on Cs."""
+    """C1 to C9: the pair that tracked v flips Cf around the OTA and puts D vref on Cs, and the other pair
+    samples the result."""
     ideal = (1 + ratio) * v - ratio * d * stage.vref + stage.ota_offset / stage.feedback_amplify
     loop = open_loop_gain(stage, ideal) * stage.feedback_amplify
     out = settle(v, ideal / (1 + 1 / loop), stage)
-    return out + noise(rng, stage.noise_amplify, np.shape(v))
+    return out + noise(rng, np.hypot(stage.noise_amplify, stage.noise_sampling), np.shape(v))
 
 
 def convert(x, stage, rng=None):

@@ -76,6 +76,14 @@ def test_one_bad_code_is_seen_with_its_size(tmp_path):
     assert 4.0 <= converter.figures(inputs, read)["code_error_lsb"] <= 6.0
 
 
+def test_offset_of_the_fit_either_way():
+    for shift in (3, -2):
+        codes = [ideal_code(v) + shift for v in RAMP]
+        result = converter.figures(np.array(RAMP), np.array(codes))
+        assert result["offset_lsb"] == pytest.approx(shift, abs=0.6)
+        assert result["code_error_lsb"] <= 1.0
+
+
 def test_half_gain_is_not_a_code_error_but_a_gain_error():
     codes = [512 + (ideal_code(v) - 512) // 2 for v in RAMP]
     result = converter.figures(np.array(RAMP), np.array(codes))

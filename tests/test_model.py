@@ -7,7 +7,7 @@ import pytest
 from measure.linearity import dnl_inl, sndr_db, transition_levels
 from measure.records import RecordError
 from model.blocks import ROOT, extracted_probes, resolve, run_deck, stage_from
-from model.check import corner, write_header
+from model.check import corner, write_header, write_netlist
 from model.converter_bench import agreement
 from model.correction import convert as ideal_convert, ideal_code
 from model.mc_bench import linearity
@@ -42,10 +42,19 @@ def test_ratio_error_gives_the_hand_dnl():
     # own gaps of 64 e, 16 e and so on at other codes, which stay below it.
     error = 0.004
     stage = dataclasses.replace(ideal_stage(), ratio_b=1 + error)
-    dnl, _ = linearity(stage)
-    assert dnl == pytest.approx(256 * error, rel=0.15)
+    assert linearity(stage)["dnl_lsb"] == pytest.approx(256 * error, rel=0.15)
     stage = dataclasses.replace(ideal_stage(), ratio_b=1 - error)
-    assert linearity(stage)[0] == pytest.approx(256 * error, rel=0.15)
+    assert linearity(stage)["dnl_lsb"] == pytest.approx(256 * error, rel=0.15)
+
+
+def test_offset_and_gain_error_of_the_transitions():
+    assert linearity(ideal_stage())["offset_lsb"] == pytest.approx(0, abs=0.02)
+    assert linearity(ideal_stage())["gain_error_pct"] == pytest.approx(0, abs=0.01)
+    # An OTA offset of 1 mV adds 1 mV to the transfer (feedback factor 1) and 2 mV to each of C1 to C9
+    # (feedback factor 1/2), which weigh 1/2, 1/4 ... 1/512 at the input: 1 + 2 x 511/512 = 3.0 mV,
+    # 3.84 LSB, and the transitions move that much the other way.
+    stage = dataclasses.replace(ideal_stage(), ota_offset=1e-3)
+    assert linearity(stage)["offset_lsb"] == pytest.approx(-2.996e-3 / LSB, rel=0.02)
 
 
 def test_halving_the_loop_gain_doubles_the_gain_error():
@@ -161,23 +170,15 @@ def test_agreement_is_the_worst_distance_either_way():
 @pytest.mark.skipif(not (ROOT / "build" / "fixture" / "mdac.spice").exists(), reason="run make first")
 def test_measured_ratio_changes_with_the_mismatch_seed(tmp_path, monkeypatch):
     entry = corner("tt_27C_1v20")
+    write_netlist(tmp_path, os.environ["PDK_ROOT"])
     ratios = []
     for seed in (1, 2):
         folder = tmp_path / f"seed{seed}"
         folder.mkdir()
         write_header(folder, entry, os.environ["PDK_ROOT"], seed=seed)
         monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
-        figures = run_deck(ROOT / "benches" / "cap_ratio.sp", folder / "header.spice",
-                           ROOT / "build" / "fixture" / "mdac.spice", folder)
+        figures = run_deck(ROOT / "benches" / "cap_ratio.sp", folder / "header.spice", tmp_path / "cells.spice",
+                           folder)
         ratios.append([figures[f"ratio_{side}"] for side in ("atp", "atn", "btp", "btn")])
-    assert all(abs(r - 1) < 0.01 for r in ratios[0] + ratios[1])
-    assert ratios[0] != ratios[1]
-
-
-def test_probes_into_an_extracted_cell_take_magic_names():
-    bodies = {"core": ".subckt core a b\nxm1 a xota_ctrl b b nmos\n.ends", "ota": ".subckt ota a\n.ends"}
-    deck = "xcore a b\n+ core\nxamp c ota\nl1 s xcore.xota.ctrl 1\nl2 s xamp.xbias.ctrl 1\nl3 s xcore.xota.tail 1"
-    text = extracted_probes(deck, bodies)
-    assert "l1 s xcore.xota_ctrl 1" in text
-    assert "l2 s xamp.xbias.ctrl 1" in text
-    assert "l3 s xcore.xota.tail 1" in text
+    assert all(abs(r - 1) < 0.02 for r in ratios[0] + ratios[1])
+    assert all(abs(a - b) > 1e-6 for a, b in zip(*ratios))

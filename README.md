@@ -86,13 +86,15 @@ conversion takes ten cycles, and CODE with VALID appears in the second cycle of 
 | header | xschem/header.sch | switched logic supply and its enable |
 | mdac_core | spice/mdac_core.spice, layout/mdac_core.tcl | OTA, capacitor array and switches, drawn in Magic (doc/layout.md) |
 | ascycle | spice/ascycle.spice | the top |
-| logic | rtl/*.sv | sequencer and correction adder; views spice/logic_cosim.spice and build/logic_gates.spice |
+| logic | rtl/*.sv, flow/ | sequencer and correction adder; views spice/logic_cosim.spice and build/logic_gates.spice; placed and routed by the stock OpenROAD flow (`make flow`) |
+| model | model/ | behavioural model of the stage, its block runs and the converter and model_mc benches (doc/model.md) |
 
 ## Tools
 
 The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, xschem, Magic, Verilator, Icarus Verilog,
-Yosys and Python 3 with NumPy and pytest, and the sign-off command `signoff`, which brings KLayout and Netgen
-for DRC and LVS. `signoff run` prints a
+Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 with NumPy, pytest and Matplotlib,
+and the sign-off command `signoff`, which brings KLayout and Netgen for DRC and LVS. The schematic pictures
+also need `rsvg-convert` (Debian's librsvg2-bin). `signoff run` prints a
 verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
 
@@ -117,12 +119,18 @@ corner, while designing:
 
 Sweeps that are too long for CI are make targets whose output, failures too, is written into doc/benches.md:
 `make crossings` (each block's shortest bench at the crossings of the specification's ranges) and `make duty`
-(the converter at ss_0C_1v08 with CLK at 30% and 70% duty). `make layout-png` redraws doc/mdac_core_layout.png.
+(the converter at ss_0C_1v08 with CLK at 30% and 70% duty). `make flow` runs the logic through the OpenROAD
+flow into build/flow, and `make model-check` runs the model's block runs and the model at tt_27C_1v20 on the
+schematics, outside signoff. The committed pictures are redrawn by `make layout-png`
+(doc/mdac_core_layout.png), `make schematic-png` (the OTA and comparator schematics) and `make plots RUN=folder`
+(the datasheet's curves, from the run folders of a whole sign-off run).
 
 ## Documents
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.md | the IP for its user: ports, timing, performance at every corner, power, area |
+| doc/model.md | the behavioural model, its equations and where each parameter comes from |
 | doc/design_review.rst | the reviews of the plan and of the first build: each failing case, its fix and the test that covers it; the noise budget |
 | doc/failures.md | design failures met, with cause and fix |
 | doc/benches.md | the benches, simulation settings, mismatch runs, CPU times, crossings and duty runs |

@@ -7,7 +7,8 @@ outputs with 20 fF.
 
 | Bench | Rows | Circuit | Stimulus and measurement |
 |---|---|---|---|
-| converter | dc_codes_typical, dc_codes | whole IP, logic by d_cosim | one wake-up, 16 DC inputs at -0.3700 + k x 0.04933 V; `measure/converter.py` pairs the nth VALID with the nth TRACK pulse and fits a line through the end codes |
+| converter | dc_codes_typical, dc_codes, model_agreement | whole IP, logic by d_cosim; then the model's block runs | a command bench (`model/converter_bench.py`): one wake-up, 16 DC inputs at -0.3700 + k x 0.04933 V; `measure/converter.py` pairs the nth VALID with the nth TRACK pulse and fits a line through the end codes; then the block runs of the model at the same corner and the model on the 16 inputs as measured (doc/model.md) |
+| model_mc | dnl, sndr, inl_stretch | the model's block runs with one mismatch sample | a command bench (`model/mc_bench.py`), 30 samples a corner: DNL and INL from the model's transition levels, SNDR of a -1 dBFS sine in bin 2047 of 4096 |
 | overload | overload_recovery | whole IP, logic by d_cosim | one wake-up, then 0 V, +0.45 V, 0 V, -0.45 V and 0 V, one a conversion; `measure/overload.py` pairs VALIDs with TRACK pulses and prints the worst distance of a 0 V code after an over-range input from the first 0 V code |
 | phasegen | phasegen_slot, phasegen_gap | phasegen on the header's VDDL with the logic as kit gates on it, comparators, switch gates lumped | nine edges with the modes from the bench; the slot from the edge to the release of the feedback pair, the smallest gap between a control going off and another coming on (and between P1 and P2), the VDDL dip, and standby on both pins |
 | wakeup | wakeup, wakeup_stretch, vcmi_settle | whole IP, logic by d_cosim | EN edge with VIN at +0.2963 V; `measure/wakeup.py` finds the first code after which every code stays within 2 LSB of the settled one; VCMI at the first TRACK falling edge against the last |
@@ -18,16 +19,20 @@ outputs with 20 fF.
 | power | power | whole IP, logic as kit gates | power of every source over one conversion after wake-up (2 to 3 us) |
 | startup | bias_startup | bias loaded by the OTA | supply ramp with EN high, then EN low and high; worst time to 1% of the final bias current |
 | logic | logic_bench, logic_reset | RTL in Verilator and Icarus | self-checking bench against `model/correction.py`, and the reset test |
+| flow | flow_routing, flow_setup, flow_hold | the logic through the stock ORFS flow for ihp-sg13g2 (`flow/`) | routing violations (detailed-route DRC errors and antenna nets), and the worst setup and hold slack in OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner a session, with a 5% derate |
 
 The core's own configuration, signoff/mdac_core.toml, has one bench: `core_loop`, the differential loop of the
 extracted MDAC core in amplify with both comparators and the switches' output wells as load (row
 ota_phase_margin of that configuration).
 
-Block benches carry no row and are run while designing: `switch_ron`, `ota_cmfb`, `comparator`, `ladder`,
-`logic_standby`, `overload_core` (the over-range recovery on the MDAC core alone, about 6 minutes a run), `noise`
-(.noise of the held transfer and amplify states), `cap_ratio` (Cs/Cf of each pair and side by charge transfer),
-`comparator_trip` (trip points of the HI and LO comparators on a slow ramp) and `ota_offset` (input offset in
-unity feedback).
+Block benches carry no row of their own and are run while designing: `switch_ron`, `ota_cmfb`, `comparator`,
+`ladder`, `logic_standby` and `overload_core` (the over-range recovery on the MDAC core alone, about 6 minutes a
+run). Five more are the model's block runs, which the converter and model_mc benches run in their own folders:
+`cap_ratio` (Cs/Cf of each pair and side by charge transfer through the core's own switches), `comparator_trip`
+(trip points of the HI and LO comparators by bisection, one strobe a trial), `ota_model` (gain at 0 V and at
++-0.4 V output, loop gain and its unity-gain frequency in amplify and transfer, slew rate), `ota_offset` (input
+offset in unity feedback) and `noise` (.noise of the held transfer and amplify states, and of a strobed
+comparator held at its balance point). Together they take about 15 s of CPU at one corner.
 
 ## Simulation settings
 
