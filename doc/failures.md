@@ -360,3 +360,60 @@ themselves cost time points. The `duty` and `crossings` targets were not run wit
 standby deck keeps reltol = 1e-4 and its 1 ns cap: with a 10 ns cap it read the same current at tt_27C_1v20
 (0.124973 against 0.124987 uA) at 46 s against 122 s of CPU, but stopped at ss_0C_1v08 where the bias block's
 power-on reset flips. The residue deck was not changed. The CPU budget is still missed (doc/benches.md).
+
+## Model two codes off the transistors with the array's ratio from its schematic (model, cap_ratio)
+
+Symptom: at tt_27C_1v20 the transistor converter (the converter deck of commit 86a7540, 16 inputs) read codes
+0 to 2 LSB above those of an ideal stage, growing with the input: a gain error of +0.197% and an offset of
++0.78 LSB in the endpoint fit. The model with Cs/Cf from the charge-transfer run of the `mdac` leaf (1.0000 at
+every side) was as far off, 2 LSB at the top input, against the row's 1 LSB.
+
+Cause: in the model a ratio below 1 raises the converter's gain, by 0.18% at 0.995 and 0.35% at 0.99, so the
+transistors behave as if Cs/Cf were near 0.995. The leaf has no switches and no wiring, while the summing node
+of the extracted core sees every bottom-plate net through them. Two first measurements on the core were
+wrong, each in a way that showed in its charges. Stepping VREFP with the DAC switch closed read 1.028, because
+the reference wiring itself couples to the summing node, and in the converter VREFP never moves. Stepping
+OUTP through the tracking switch, less a run with both switches open, read 0.956, because with both switches
+open the output still reaches the summing node through the off switches and the floating bottom plates
+(2.9 fF), which a driven plate blocks.
+
+Fix: cap_ratio steps each node as the amplify phase does, on the extracted core with the OTA off and the
+summing nodes held by sources. With Cs on the references and Cf on the outputs, VREFP, VREFN, OUTP and OUTN step
+0.1 V in turn. A second run with Cs held on the outputs takes out the share of the reference wiring (1.7 and
+2.1 fF). At tt_27C_1v20 it reads 0.9940, 0.9947, 0.9945 and 0.9955, and the converter command bench then read
+agreement_lsb = 1 (`signoff sim signoff/ascycle.toml converter --corner tt_27C_1v20` on commit 86a7540, whose
+block runs came at the end of the run and read this deck, committed in 420b857). The offset of +0.78 LSB is not modelled: the OTA's offset run is on its schematic, which is symmetric.
+
+## Comparator noise from a latch at its operating point (noise)
+
+Symptom: the first estimate of the comparator's input-referred noise read 18.7 mV to 1 GHz.
+
+Cause: with CLK high and the latch outputs shorted at DC, the operating point has both integrating nodes at
+16 mV, so the input pair sits deep in triode with a gain of 0.016 to the output, and the latch's own noise,
+referred back through that gain, dominates.
+
+Fix: the integrating nodes are pinned at mid-rail through 1e9 H, as at the instant of decision, which puts the
+pair in saturation. The estimate reads 232 uV at tt_27C_1v20.
+
+## Probes into the extracted core in a command bench (noise, model)
+
+Symptom: the noise deck inside the model's block runs read 106.9 uV in transfer against 159.4 uV from
+`signoff sim` on the same corner.
+
+Cause: the deck holds the CMFB control through xcore.xota.ctrl. Magic's flat extraction names that net
+xota_ctrl, and signoff renames such probes in the decks it runs, but a command bench includes the netlist
+itself, so the inductor hung on a new, unconnected node and the CMFB control was left to its own leakage.
+
+Fix: `model/blocks.py` renames a probe x1.x2.net to x1.x2_net wherever the netlist's cell of x1 has such a
+net (tests/test_model.py). The deck then read 160.7 uV in a mismatch sample.
+
+## Model ramps that missed an end code (model_mc)
+
+Symptom: two of three mismatch samples at tt_27C_1v20 stopped with "the ramp does not reach both end codes
+(codes 0 to 1018)".
+
+Cause: the OTA offset of a sample shifts the transfer curve by a few LSB, and the linearity ramp ended 2 LSB
+past the full scale.
+
+Fix: the ramp runs 64 LSB past both ends. The model saturates there as the logic does (every decision +1 or
+-1), so the end codes are reached whatever the offset.
