@@ -12,10 +12,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from model.blocks import DECKS, stage_from  # noqa: E402
-from model.mc_bench import LEVEL_DBFS, POINTS, SIGNAL_BIN, RAMP_BEYOND_LSB, RAMP_PER_LSB  # noqa: E402
-from model.stage import convert  # noqa: E402
+from model.mc_bench import POINTS, levels, sine_codes  # noqa: E402
 
-from .linearity import CODES, dnl_inl, transition_levels  # noqa: E402
+from .linearity import CODES, dnl_inl  # noqa: E402
 from .records import RecordError, column, crossings, read_table  # noqa: E402
 from .wakeup import codes_with_times  # noqa: E402
 
@@ -96,28 +95,26 @@ def wakeup(spec, out):
 
 
 def worst_sample(spec, figure_name, worst):
-    """The model_mc sample whose figure is the worst, with its block figures."""
+    """The model_mc sample whose figure is the worst: its figures, its name, its seed and its stage."""
     logs = sorted((spec / "model_mc").glob("*_sample_*/command.log"))
     found = [(figures_of(log), log) for log in logs]
     found = [(figures, log) for figures, log in found if figure_name in figures]
     if not found:
         raise RecordError("no model_mc sample with figures")
-    return worst(found, key=lambda entry: entry[0][figure_name])
+    figures, log = worst(found, key=lambda entry: entry[0][figure_name])
+    corner, sample = log.parent.name.split("_sample_")
+    stage = stage_from({name: figures[name] for names in DECKS.values() for name in names},
+                       CORNERS[corner][1], 0.4)
+    return figures, log.parent.name, int(sample), stage
 
 
 def linearity(spec, out):
-    figures, log = worst_sample(spec, "dnl_lsb", max)
-    corner = log.parent.name.split("_sample_")[0]
-    stage = stage_from({name: figures[name] for names in DECKS.values() for name in names},
-                       CORNERS[corner][1], 0.4).noiseless()
-    lsb = 2 * stage.vref / CODES
-    beyond = RAMP_BEYOND_LSB * lsb
-    inputs = np.arange(-stage.vref - beyond, stage.vref + beyond, lsb / RAMP_PER_LSB)
-    dnl, inl = dnl_inl(transition_levels(inputs, convert(inputs, stage)))
+    _, name, _, stage = worst_sample(spec, "dnl_lsb", max)
+    dnl, inl = dnl_inl(levels(stage))
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     axes[0].plot(np.arange(1, CODES - 1), dnl, linewidth=0.7)
     axes[0].set_ylabel("DNL (LSB)")
-    axes[0].set_title(f"model, worst DNL of the samples: {log.parent.name}")
+    axes[0].set_title(f"model, worst DNL of the samples: {name}", fontsize=9)
     axes[1].plot(np.arange(1, CODES), inl, linewidth=0.7)
     axes[1].set_ylabel("INL (LSB)")
     axes[1].set_xlabel("code")
@@ -127,13 +124,8 @@ def linearity(spec, out):
 
 
 def spectrum(spec, out):
-    figures, log = worst_sample(spec, "sndr_db", min)
-    corner, sample = log.parent.name.split("_sample_")
-    stage = stage_from({name: figures[name] for names in DECKS.values() for name in names},
-                       CORNERS[corner][1], 0.4)
-    amplitude = stage.vref * 10 ** (LEVEL_DBFS / 20)
-    phase = 2 * np.pi * SIGNAL_BIN * np.arange(POINTS) / POINTS
-    codes = convert(amplitude * np.sin(phase), stage, np.random.default_rng(int(sample)))
+    figures, name, seed, stage = worst_sample(spec, "sndr_db", min)
+    codes = sine_codes(stage, np.random.default_rng(seed))
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     power_db = 10 * np.log10(power / power.max() + 1e-30)
     figure, axes = plt.subplots(figsize=SIZE)
@@ -141,7 +133,7 @@ def spectrum(spec, out):
     axes.set_ylim(-140, 5)
     axes.set_xlabel("frequency / sampling rate")
     axes.set_ylabel("power (dB below the signal)")
-    axes.set_title(f"model, worst SNDR of the samples ({figures['sndr_db']:.1f} dB): {log.parent.name}")
+    axes.set_title(f"model, worst SNDR of the samples, {figures['sndr_db']:.1f} dB: {name}", fontsize=9)
     axes.grid(True)
     save(figure, out / "model_spectrum.png")
 

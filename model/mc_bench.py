@@ -23,25 +23,36 @@ RAMP_PER_LSB = 256
 RAMP_BEYOND_LSB = 64
 
 
-def linearity(stage):
-    """Worst DNL and INL in LSB of the noiseless stage, from its transition levels on a fine ramp, with its
-    offset (the middle transition against its ideal place, a quarter LSB below 0 V) and gain error."""
+def levels(stage):
+    """Transition levels of the noiseless stage on a fine ramp."""
     lsb = 2 * stage.vref / CODES
     beyond = RAMP_BEYOND_LSB * lsb
     inputs = np.arange(-stage.vref - beyond, stage.vref + beyond, lsb / RAMP_PER_LSB)
-    levels = transition_levels(inputs, convert(inputs, stage.noiseless()))
-    dnl, inl = dnl_inl(levels)
-    offset = levels[CODES // 2 - 1] / lsb + 0.25
-    gain_error = (levels[-1] - levels[0]) / ((CODES - 2) * lsb) - 1
+    return transition_levels(inputs, convert(inputs, stage.noiseless()))
+
+
+def linearity(stage):
+    """Worst DNL and INL in LSB from the transition levels, with the offset (the middle transition against
+    its ideal place, a quarter LSB below 0 V) and the gain error."""
+    lsb = 2 * stage.vref / CODES
+    transitions = levels(stage)
+    dnl, inl = dnl_inl(transitions)
+    offset = transitions[CODES // 2 - 1] / lsb + 0.25
+    gain_error = (transitions[-1] - transitions[0]) / ((CODES - 2) * lsb) - 1
     return {"dnl_lsb": float(np.max(np.abs(dnl))), "inl_lsb": float(np.max(np.abs(inl))),
             "offset_lsb": float(offset), "gain_error_pct": float(100 * gain_error)}
 
 
-def sndr(stage, rng):
-    """SNDR in dB of the stage with its noise for the near-Nyquist sine."""
+def sine_codes(stage, rng):
+    """Codes of the near-Nyquist sine, with the stage's noise."""
     amplitude = stage.vref * 10 ** (LEVEL_DBFS / 20)
     phase = 2 * np.pi * SIGNAL_BIN * np.arange(POINTS) / POINTS
-    return sndr_db(convert(amplitude * np.sin(phase), stage, rng), SIGNAL_BIN)
+    return convert(amplitude * np.sin(phase), stage, rng)
+
+
+def sndr(stage, rng):
+    """SNDR in dB of the stage with its noise for the near-Nyquist sine."""
+    return sndr_db(sine_codes(stage, rng), SIGNAL_BIN)
 
 
 def main():
