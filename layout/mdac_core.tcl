@@ -110,6 +110,8 @@ save switches
 # bottom and pair B with the dummy load at the top, towards their own switch rows.
 
 set cap [magic::gencell_makecell sg13g2::cap_cmim w 9.07 l 9.07]
+# Cs units are 0.4% larger, because the wiring adds about 0.5% more to Cf than to Cs at the summing node.
+set cap_s [magic::gencell_makecell sg13g2::cap_cmim w 9.09 l 9.09]
 set plate 10.27
 set pitch_x 12.67
 set pitch_y 11.0
@@ -138,7 +140,11 @@ proc unit_y {r} {global pitch_y plate; return [expr {$r * $pitch_y + $plate / 2.
 
 load mdac
 for {set c 0} {$c < $ring_cols} {incr c} {
-    for {set r 0} {$r < $ring_rows} {incr r} {place $cap [unit_x $c] [unit_y $r]}
+    for {set r 0} {$r < $ring_rows} {incr r} {
+        set cs [expr {$c > 0 && $c < $ring_cols - 1 ? [lindex $columns [expr {$c - 1}] 1] : ""}]
+        set is_cs [expr {$cs in {ASP ASN BSP BSN} && ($r == 1 || $r == $ring_rows - 2)}]
+        place [expr {$is_cs ? $cap_s : $cap}] [unit_x $c] [unit_y $r]
+    }
 }
 
 # dummy ring: plates joined on Metal5, top plates on TopMetal1, shorted at a corner and tied to VSS

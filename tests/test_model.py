@@ -6,7 +6,7 @@ import pytest
 
 from measure.linearity import dnl_inl, sndr_db, transition_levels
 from measure.records import RecordError
-from model.blocks import ROOT, extracted_probes, resolve, run_deck, stage_from
+from model.blocks import ROOT, extracted_probes, nominal, resolve, run_deck, stage_from
 from model.check import corner, write_header, write_netlist
 from model.converter_bench import agreement
 from model.correction import convert as ideal_convert, ideal_code
@@ -182,3 +182,14 @@ def test_measured_ratio_changes_with_the_mismatch_seed(tmp_path, monkeypatch):
         ratios.append([figures[f"ratio_{side}"] for side in ("atp", "atn", "btp", "btn")])
     assert all(abs(r - 1) < 0.02 for r in ratios[0] + ratios[1])
     assert all(abs(a - b) > 1e-6 for a, b in zip(*ratios))
+
+
+def test_nominal_header_drops_only_the_mismatch_libraries(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sample 3\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n"
+                      ".lib /kit/cornerCAP.lib cap_wcs_mismatch\n.lib /kit/cornerDIO.lib dio_tt\n.option seed=3\n")
+    text = nominal(header, tmp_path).read_text()
+    assert ".lib /kit/cornerMOSlv.lib mos_tt\n" in text
+    assert ".lib /kit/cornerCAP.lib cap_wcs\n" in text
+    assert ".lib /kit/cornerDIO.lib dio_tt\n" in text
+    assert "mismatch" not in text and ".option seed=3" in text

@@ -5,30 +5,31 @@ V {}
 S {}
 E {}
 T {Each capacitor is four 125 fF cap_cmim units, so 0.5 pF, drawn as separate units for common-centroid placement and mismatch} -1440 -260 0 0 0.3 0.3 {}
+T {Cs units 9.09 um against 9.07 um for Cf: in the drawn core the wiring adds about 0.5% more to Cf than to Cs as the summing node sees them (cap_ratio read 0.995), which gave 0.95 LSB of DNL at ff in the model} -1440 -290 0 0 0.3 0.3 {}
 T {Top plate (PLUS) on the summing-node side, because the bottom plate carries the larger parasitic to substrate} -1440 -230 0 0 0.3 0.3 {}
 T {Dummy load: 1 pF a side from the output switch to VCMI, standing in for the tracking pair in C9} -1440 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -1320 0 0 0 {name=C1
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -1150 0 0 0 {name=C2
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -980 0 0 0 {name=C3
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -810 0 0 0 {name=C4
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -640 0 0 0 {name=C5
@@ -57,26 +58,26 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1320 0 0 0 {name=C9
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1150 0 0 0 {name=C10
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 980 0 0 0 {name=C11
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 810 0 0 0 {name=C12
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=C13
@@ -105,26 +106,26 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -1320 400 0 0 {name=C17
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -1150 400 0 0 {name=C18
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -980 400 0 0 {name=C19
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -810 400 0 0 {name=C20
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -640 400 0 0 {name=C21
@@ -153,26 +154,26 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1320 400 0 0 {name=C25
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1150 400 0 0 {name=C26
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 980 400 0 0 {name=C27
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 810 400 0 0 {name=C28
 model=cap_cmim
-w=9.07e-6
-l=9.07e-6
+w=9.09e-6
+l=9.09e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 640 400 0 0 {name=C29
