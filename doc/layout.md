@@ -13,7 +13,9 @@ with its generator.
 
 ## Floorplan
 
-The capacitor array sits on the left: 12 x 4 cap_cmim units of 125 fF in a ring of grounded dummies. Each
+The capacitor array sits on the left: 12 x 4 cap_cmim units of 125 fF in a ring of grounded dummies. The Cs
+units are 9.09 um square and the rest 9.07 um, because the wiring adds about 0.5% more to Cf than to Cs as
+the summing node sees them (doc/failures.md). Each
 column carries one top plate, and its bottom plates run Cs, Cf, Cf, Cs upwards, so Cs and Cf of a side share
 a centroid. Pair A leaves the array downwards to its switch row below, and pair B with the dummy load
 upwards to its row above. A bus of Metal4 lines on the right joins the two halves, and the OTA stands to the

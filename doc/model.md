@@ -57,5 +57,5 @@ The transistor converter run has no noise, so the model meets it without noise (
 | Bench or command | Block runs | Model figures |
 |---|---|---|
 | converter (every corner) | the five decks above on the cells of that corner, the MDAC core extracted | agreement_lsb: the worst distance between the model's codes and the transistors' codes for the same 16 inputs, each taken as its settled value before its sampling edge |
-| model_mc (30 samples a corner) | the same decks with the sample's mismatch | dnl_lsb, inl_lsb from the transition levels of a ramp of 256 points an LSB without noise; offset_lsb, gain_error_pct; sndr_db of a -1 dBFS sine in bin 2047 of a 4096-point coherent record, with noise drawn from the sample's seed |
+| model_mc (30 samples a corner) | the same decks; cap_ratio, comparator_trip and ota_offset with the sample's mismatch, ota_model and noise on the corner's models without it (their servoed operating points railed in some samples at ss_0C_1v08, doc/failures.md) | dnl_lsb, inl_lsb from the transition levels of a ramp of 256 points an LSB without noise; offset_lsb, gain_error_pct; sndr_db of a -1 dBFS sine in bin 2047 of a 4096-point coherent record, with noise drawn from the sample's seed |
 | `make model-check` | the same decks on the schematics at tt_27C_1v20, outside signoff | the model_mc figures; exits 1 when DNL or SNDR misses the specification (the planted fault cs_unit_on_cf) |
