@@ -18,22 +18,25 @@ within a few microseconds of enable.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit 48e9fb4 (2026-12-24, 32 minutes on 8 cores, 232
-CPU-minutes), which ended SIGNOFF PASS for the MDAC core's configuration and SIGNOFF OPEN for the converter:
-every row that failed there is listed in `signoff/pending`. Rows marked "extracted" ran with the MDAC core
-(OTA, capacitor array and switches) on its extraction from the drawn layout; the rest of each circuit, and the
-rows marked "schematic", come from the schematics.
+Figures from the clean-clone run of `.ci/run` on commit 5c35470 (2026-12-24, empty HOME, 39 minutes on 8
+cores, 271 CPU-minutes), which ended SIGNOFF PASS for the MDAC core's configuration and SIGNOFF OPEN for the
+converter: every row that failed there is listed in `signoff/pending`. Rows marked "extracted" ran with the
+MDAC core (OTA, capacitor array and switches) on its extraction from the drawn layout and the rest of the
+circuit on the schematics; "schematic" rows ran on the schematics alone; "model" rows come from the
+behavioural model (doc/model.md), whose block runs at each corner use the extracted core where their decks
+hold it, with 30 mismatch samples a corner for dnl, sndr and inl_stretch. The worst value of each corner is
+given.
 
 | Row | Limit | tt_27C_1v20 | ss_0C_1v08 | ff_85C_1v32 | Source | Status |
 |---|---|---|---|---|---|---|
-| dc_codes_typical, dc_codes: code error after endpoint fit | at most 2 LSB | 0.733 | 0.600 | 0.870 | extracted | met |
+| dc_codes_typical, dc_codes: code error after endpoint fit | at most 2 LSB | 0.533 | 1.000 | 0.669 | extracted | met |
 | wakeup | at most 5 us | 2.731 | 3.031 | 2.631 | extracted | met |
 | wakeup_stretch | at most 1.5 us | 2.731 | 3.031 | 2.631 | extracted | missed (stretch row; wake count of 10) |
-| vcmi_settle | at most 1 mV | 0.049 | 0.084 | 0.057 | extracted | met |
+| vcmi_settle | at most 1 mV | 0.025 | 0.094 | 0.018 | extracted | met |
 | overload_recovery | at most 2 LSB | 2 | 3 | 2 | extracted | missed at ss, pending |
-| residue_error | at most 0.6 mV | 1.33 | 23.8 | 1.44 | extracted | missed, pending |
-| vcmi_step | at most 5 mV | 22.7 | 24.1 | 16.9 | extracted | missed, pending |
-| sum_cm | at most 30 mV | 21.2 | 28.2 | 26.6 | extracted | met |
+| residue_error | at most 0.6 mV | 1.89 | 26.8 | 1.69 | extracted | missed, pending |
+| vcmi_step | at most 5 mV | 22.9 | 24.2 | 17.1 | extracted | missed, pending |
+| sum_cm | at most 30 mV | 21.2 | 28.4 | 26.7 | extracted | met |
 | ota_phase_margin | at least 60 deg | 80.6 | 74.7 | 79.3 | extracted | met |
 | cm_phase_margin | at least 60 deg | 76.1 | 71.5 | 79.1 | extracted | met |
 | booster_phase_margin | at least 60 deg | 63.3 | 64.3 | 64.8 | extracted | met |
@@ -43,17 +46,24 @@ rows marked "schematic", come from the schematics.
 | bias_startup | at most 1 us | 0.208 | 0.312 | 0.178 | schematic | met |
 | phasegen_slot | at least 4 ns | 6.28 | 9.07 | 5.36 | schematic | met |
 | phasegen_gap | at least 1 ns | 1.37 | 1.93 | 1.13 | schematic | met |
+| model_agreement: model against transistor codes | at most 1 LSB | 1 | 1 | 1 | model and extracted | met |
+| dnl | at most 0.95 LSB | 0.328 | 0.382 | 0.485 | model | met |
+| sndr | at least 56 dB | 57.21 | 57.35 | 56.10 | model | met |
+| inl_stretch | at most 1 LSB | 0.373 | 0.335 | 0.491 | model | met (stretch row) |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | RTL | met |
+| flow_routing, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 3.517, 0.124 | | | stock OpenROAD flow | met |
 | ota_phase_margin of the core alone (core_loop, mdac_core configuration) | at least 60 deg | 82.0 | 84.6 | 80.9 | extracted | met |
-| model_agreement, dnl, sndr, inl_stretch | | | | | | model not built, pending |
-| flow_routing, flow_setup, flow_hold | | | | | | flow not built, pending |
 
-The planted faults were caught in that run: the bias start-up injector left open (bias_startup row) and, in
-the core's configuration, the layout fault cap_top_open (one capacitor unit's top plate left unconnected), which LVS caught. The MDAC core passes DRC and LVS in
-sign-off; its drawn area is 121,540 um2 (doc/layout.md). At the crossings of the specification's ranges,
-residue_error, vcmi_step, sum_cm, phasegen_gap and booster_phase_margin each miss at one or more crossings;
-these are listed in doc/benches.md; they were run before the longer RST of commit 3e8121e. The CI's CPU time,
-232 CPU-minutes against a budget of 180, is broken down there too, and is not met yet.
+The planted faults were caught in that run: the bias start-up injector left open (bias_startup row), a
+dropped weight of D9 in the correction adder (logic bench), a Cs unit of pair A drawn to the Cf bus (the
+model check, `make model-check`, read a DNL of 5.05 LSB), and, in the core's configuration, the layout fault
+cap_top_open (one capacitor unit's top plate left unconnected), which LVS caught. The MDAC core passes DRC
+and LVS in sign-off; its drawn area is 121,540 um2 (doc/layout.md). The SNDR at ff_85C_1v32 has 0.10 dB of
+margin; the transfer cycle, which the noise budget drops (doc/design_review.rst), is still in the circuit. At
+the crossings of the specification's ranges, residue_error, vcmi_step, sum_cm, phasegen_gap and
+booster_phase_margin each miss at one or more crossings; these are listed in doc/benches.md, from runs made
+before the longer RST of commit 3e8121e. The CI's CPU time, 271 CPU-minutes against a budget of 180, is broken
+down there too, and is not met.
 
 ## Ports
 

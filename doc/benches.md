@@ -75,62 +75,53 @@ not recorded). At ss_0C_1v08 and ff_85C_1v32 one code of the 16 moved by 1 LSB (
 
 ## CPU time
 
-From the clean-clone run of `.ci/run` on commit 48e9fb4 (2026-12-24, empty HOME, 8 cores, `make test` with 8
+From the clean-clone run of `.ci/run` on commit 5c35470 (2026-12-24, empty HOME, 8 cores, `make test` with 8
 jobs), which ended SIGNOFF PASS for mdac_core and SIGNOFF OPEN for ascycle. The script's own line read "CI CPU
-time: 13874.639 s user, 37.372 s system, 1930.970 s wall": 232 CPU-minutes in all, in 32 minutes. The ngspice
-CPU of each run was read from /proc every second while the run went on (user and system time of each ngspice
-process, parsing included), so a run's last second may be missing; the runs of the planted fault are summed on
-their own line. Nothing else ran on the machine during that run. The column "aaaebad" is the same reading
-of the clean-clone run of commit aaaebad (2026-12-23, 265 CPU-minutes in 38 minutes), whose circuit is the same
-and whose whole-circuit and phasegen decks ran at reltol = 1e-4 without the step windows. A second clean-clone
-run, of commit b09749e (documents only since 48e9fb4), read "CI CPU time: 14403.703 s user, 38.518 s system,
-2000.289 s wall": 241 CPU-minutes in 33 minutes, with the same figures, so the CPU time of the same work varies
-by a few percent from run to run.
+time: 16140.934 s user, 96.802 s system, 2358.313 s wall": 271 CPU-minutes in all, in 39 minutes. The time of
+each run below is its wall time, read from the file times of its run folder (deck written to last file
+written); every run is one ngspice thread or one Python process at a time, and the machine ran eight of them
+at once with nothing else, so it stands for the run's CPU time. The runs of the planted faults are left out
+(51 s of wall time for the three of the converter's configuration). The earlier clean-clone runs took 232
+CPU-minutes (commit 48e9fb4, before the model and the flow) and 245 (commit 0ae949e, in which 8 of the 90
+model_mc samples stopped early).
 
-| Bench | tt_27C_1v20 (s) | ss_0C_1v08 (s) | ff_85C_1v32 (s) | CPU-minutes | aaaebad (CPU-minutes) |
+| Bench | tt_27C_1v20 (s) | ss_0C_1v08 (s) | ff_85C_1v32 (s) | Minutes in all | Time-out (minutes) |
 |---|---|---|---|---|---|
-| converter | 1810 | 1754 | 1821 | 89.8 | 109.1 |
-| wakeup | 748 | 747 | 720 | 36.9 | 44.7 |
-| overload | 704 | 732 | 711 | 35.8 | 40.0 |
-| phasegen | 426 | 511 | 534 | 24.5 | 27.5 |
-| power | 1332 | | | 22.2 | 21.7 |
-| residue | 193 | 181 | 186 | 9.3 | 9.7 |
-| standby | 144 | 138 | 136 | 7.0 | 6.6 |
-| loop | 41 | 55 | 37 | 2.2 | 2.0 |
-| ota | 32 | 36 | 33 | 1.7 | 1.3 |
-| startup | 4 | 4 | 4 | 0.2 | 0.2 |
-| core_loop (mdac_core) | 3 | 3 | 3 | 0.1 | 0.1 |
-| planted fault (startup, three corners) | | | | 0.3 | 0.3 |
-| ngspice in all | | | | 230.0 | 263.2 |
-| the rest: build, unit tests, DRC, LVS, extraction, logic bench, signoff itself | | | | about 2 | about 2 |
+| converter (with the model's block runs) | 1802 | 1789 | 1714 | 88.4 | 120 |
+| wakeup | 837 | 843 | 849 | 42.1 | 60 |
+| model_mc (30 samples a corner, about 24 s each) | | | | 36.2 | 5 a sample |
+| overload | 693 | 689 | 714 | 34.9 | 60 |
+| phasegen | 444 | 436 | 456 | 22.3 | 30 |
+| power | 1236 | | | 20.6 | 60 (30 in that run) |
+| residue | 201 | 186 | 206 | 9.9 | 30 |
+| standby | 171 | 154 | 157 | 8.0 | 30 |
+| loop | 42 | 59 | 43 | 2.4 | 30 |
+| ota | 37 | 35 | 34 | 1.8 | 30 |
+| flow | 66 | | | 1.1 | 10 |
+| logic | 12 | | | 0.2 | 30 |
+| startup | 4 | 5 | 4 | 0.2 | 30 |
+| all runs of the converter's configuration | | | | 268.2 | |
 
-Against the budget of the issue that brought the drawn core, by its lines:
+A bench with no `minutes` key has signoff's default of 10 minutes tripled by the configuration's patience, 30
+minutes. The power deck took 21 minutes against its 30 there, under twice its run time, so its time-out is
+now 60 minutes (set after that run). The model's block runs in the converter bench take about 15 s of CPU at one corner, and the
+model itself well under a second.
+
+Against the budget of 180 CPU-minutes, by its lines:
 
 | Runs | Budget (CPU-minutes) | This run |
 |---|---|---|
-| converter, 3 corners (the model's block runs still to come) | 50 | 89.8 |
-| wakeup and overload, 3 corners each | 35 | 72.7 |
-| power at tt, logic as gates | 10 | 22.2 |
-| standby, residue, loop, startup, phasegen and ota rows | 20 | 44.9 |
-| model_mc (not built yet) | 30 | 0 |
-| mdac_core: DRC, LVS, extraction, core_loop | 10 | under 1 |
-| flow, logic, planted faults | 15 | under 1 |
-| build | 10 | about 1 |
-| whole CI | 180 | 232 |
+| converter with the model's block runs, wakeup and overload, 3 corners | 120 | 165.4 |
+| power at tt | 10 | 20.6 |
+| standby, residue, loop, startup, phasegen and ota, 3 corners | 30 | 44.6 |
+| model_mc, 90 samples | 10 | 36.2 |
+| mdac_core, flow, logic, planted faults, build | 10 | about 5 |
+| whole CI | 180 | 271 |
 
-The budget is still missed, and that stays open. The step windows (Simulation settings) took 33 CPU-minutes
-off the run of aaaebad: a sixth off the converter and wakeup decks, a tenth off overload and phasegen, and
-nothing off the power deck, whose logic as kit gates switches outside the windows too. The scratch runs of
-the same decks (doc/failures.md) had shown a fifth to three tenths against this CI run of aaaebad; they read
-ngspice's own analysis time, which leaves out the parsing of the deck, and the rest of the difference was not
-traced. Eight copies of the wakeup deck run side by side each took as much CPU (116 to 132 s) as one alone
-(127 s), so the load of the machine does not explain it, and the earlier remark here that a full machine inflates CPU time
-(it compared runs of different commits) was wrong. About 90% of ngspice's time is the evaluation of 709 PSP
-devices in the whole-circuit decks (2365 in the phasegen deck and about 2500 in the power deck, with the logic as
-kit gates), and at the default tolerance with the windows the converter takes about 22,700 Newton iterations
-per simulated microsecond against 27,000 to 29,000 at reltol = 1e-4 in the scratch runs. The 18.6 us converter
-deck alone costs about 30 CPU-minutes a corner, twice its line of the budget. No setting tried meets the budget
-on this circuit.
+The budget is missed by half. The whole-circuit decks still start three times from rest at each corner
+(converter, wakeup and overload), the power and phasegen decks run the logic as kit gates, and a model_mc
+sample runs all five block decks; the plan folds the wake-up and over-range sequences into the converter run
+and shortens the others, which this run does not yet do.
 
 ## Mismatch
 
@@ -155,6 +146,13 @@ both ways on successive strobes over about 15 mV below its trip point in the nom
 matches cmim's 1% over the root of the area: four 82 um2 units per capacitor give 0.055% for each, and 0.078%
 for the ratio. In the first comparator_trip run, at the default tolerance, 16 of 30 samples stopped with
 "timestep too small" at a strobe edge, so the bench runs at reltol = 1e-4; that run of 30 is the one in the table.
+
+The model_mc bench repeats these block runs in every sample of the CI (30 a corner, seeds 1 to 30); the
+clean-clone run of commit 5c35470 read trip points from 91.9 to 126.9 mV (HI) and from -117.8 to -94.4 mV
+(LO) at tt_27C_1v20, and the model's code offset, mostly the OTA's, a standard deviation of 6.5 LSB there.
+The comparator_trip deck now finds each trip point by bisection with one strobe a trial, and cap_ratio
+measures the drawn core through its own switches, so the table above, from the earlier decks, is not
+repeated by them.
 
 ## Crossings
 

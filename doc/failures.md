@@ -455,3 +455,18 @@ OTA's gain, speed and noise far less than the codes can see; the sample's own mi
 model through the array ratio, the comparator trip points and the OTA offset, whose deck held in every sample.
 The servoed fixture itself is not mended, and the ota bench (row ota_gain_fs) uses it at the three corners
 without mismatch, where it holds.
+
+## Model two codes off at the fast corner (converter, row model_agreement)
+
+Symptom: in the clean-clone run of commit 0ae949e, agreement_lsb read 1, 1 and 2 (tt, ss, ff). At ff the
+model's codes ran one below the transistors' for 14 of the 16 inputs and two below at +0.36994 V.
+
+Cause: the transistors carry an offset of +0.78 LSB at tt and ff (+0.28 at ss) that the model's block runs do
+not see: the OTA's offset run on its schematic reads 0, and the extracted core held in transfer and amplify
+reads under a nanovolt across its summing nodes, so the offset comes from the switches' charge in the
+converter's own sequence. On top of it the two gains differed by about 0.2% at ff, where the core's Cs/Cf of
+0.994 set a converter gain error of +0.20%.
+
+Fix: with the Cs units resized (the note on the drawn core's ratio above) the converter's gain error is under
+0.1% at every corner, and the clean-clone run of commit 5c35470 read agreement_lsb = 1 at all three. The offset
+is still not modelled, so the model's codes run one LSB low for most inputs.
