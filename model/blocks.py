@@ -18,8 +18,8 @@ DECKS = {
     "noise": ["noise_transfer_uv", "noise_amplify_uv", "comparator_noise_uv"],
 }
 
-# The clock period less the decision slot and the gaps, which phasegen keeps under 10 ns at every corner
-# (rows phasegen_slot and phasegen_gap). The OTA settles to well under an LSB long before.
+# About the clock period less the decision slot and its gaps (the slot reads 5.4 to 9.1 ns over the corners).
+# With a closed-loop time constant near 4 ns the codes do not depend on the exact value.
 AMPLIFY_TIME = 90e-9
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")

@@ -36,7 +36,7 @@ through the same correction as the logic (`model/correction.py`).
 | n_s | kT/C of each sample, 2kT/C on Cs + Cf of a side | computed from the measured Cf and r |
 | n_t, n_a | OTA and switch noise at the output in transfer and amplify, each with the kT/C of the pair that samples it | `noise`: .noise of the held states, an estimate |
 | n_c | comparator noise | `noise`: .noise of a strobed comparator held at its balance point, to 1 GHz, an estimate |
-| amplify time | 90 ns | the clock period less the decision slot and the gaps (rows phasegen_slot and phasegen_gap) |
+| amplify time | 90 ns | about the clock period less the decision slot and its gaps (the slot reads 5.4 to 9.1 ns over the corners, row phasegen_slot) |
 
 The amplify time is the one parameter that is not simulated in the block runs. At tau of 4 ns, 90 ns is more
 than twenty time constants, so the code does not depend on it.
