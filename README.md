@@ -63,7 +63,8 @@ margin; the transfer cycle, which the noise budget drops (doc/design_review.rst)
 the crossings of the specification's ranges, residue_error, vcmi_step, sum_cm, phasegen_gap and
 booster_phase_margin each miss at one or more crossings; these are listed in doc/benches.md, from runs made
 before the longer RST of commit 3e8121e. The CI's CPU time, 271 CPU-minutes against a budget of 180, is broken
-down there too, and is not met.
+down there too, and is not met. A last clean-clone run of commit bf6d95a (documents and the power deck's
+time-out since) ended the same way with the same figures, in 293 CPU-minutes and 42 minutes.
 
 ## Ports
 

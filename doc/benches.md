@@ -83,7 +83,9 @@ written); every run is one ngspice thread or one Python process at a time, and t
 at once with nothing else, so it stands for the run's CPU time. The runs of the planted faults are left out
 (51 s of wall time for the three of the converter's configuration). The earlier clean-clone runs took 232
 CPU-minutes (commit 48e9fb4, before the model and the flow) and 245 (commit 0ae949e, in which 8 of the 90
-model_mc samples stopped early).
+model_mc samples stopped early). A last clean-clone run, of commit bf6d95a (documents, pending reasons and the
+power deck's time-out since 5c35470), printed the same value for every row and read "CI CPU time: 17481.510 s
+user, 104.438 s system, 2497.957 s wall", 293 CPU-minutes in 42 minutes; its runs were not timed one by one.
 
 | Bench | tt_27C_1v20 (s) | ss_0C_1v08 (s) | ff_85C_1v32 (s) | Minutes in all | Time-out (minutes) |
 |---|---|---|---|---|---|
