@@ -63,13 +63,6 @@ rdum_b dum_b on_ctl 1
 rrst_b rst_b on_ctl 1
 rp2_b p2_b on_ctl 1
 
-* n-well of the output switches, which Magic does not extract: per side four sw2 wells of
-* 12.8 x 3.195 um and one unit well of 6.4 x 3.195 um, each over nBuLay
-xwellp1 outp 0 ddnwpsub w=12.8u l=3.195u mf=4
-xwellp2 outp 0 ddnwpsub w=6.4u l=3.195u
-xwelln1 outn 0 ddnwpsub w=12.8u l=3.195u mf=4
-xwelln2 outn 0 ddnwpsub w=6.4u l=3.195u
-
 * Loop break at the OTA outputs: the + terminal of each series source is the injection node (load side).
 vop outp aoutp dc 0 ac 0
 von outn aoutn dc 0 ac 0

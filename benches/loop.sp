@@ -80,25 +80,38 @@ ical 0 rcal dc 0 ac 0
 
 * DC-only servos that set the operating point of the charge-defined nodes. Behind 1e9 H they are
 * open at every frequency of interest, so they take no part in the loops.
-bdcp dcp 0 v=max(0.1,min(1.1,v(vcmi)-2*(v(outp)-v(outn))))
-bdcn dcn 0 v=max(0.1,min(1.1,v(vcmi)+2*(v(outp)-v(outn))))
+vtarget target 0 0
+bdcp dcp 0 v=max(0.1,min(1.1,v(vcmi)-2*(v(outp)-v(outn)-v(target))))
+bdcn dcn 0 v=max(0.1,min(1.1,v(vcmi)+2*(v(outp)-v(outn)-v(target))))
 lsumn dcp xcore.sumn 1e9
 lsump dcn xcore.sump 1e9
 bcm srv 0 v=max(0.05,min(1.0,v(iota)+20*((v(outp)+v(outn))/2-v(vcm))))
 lcm srv xcore.xota.ctrl 1e9
 
-* n-well of the output switches, which Magic does not extract: per side four sw2 wells of
-* 12.8 x 3.195 um and one unit well of 6.4 x 3.195 um, each over nBuLay
-xwellp1 outp 0 ddnwpsub w=12.8u l=3.195u mf=4
-xwellp2 outp 0 ddnwpsub w=6.4u l=3.195u
-xwelln1 outn 0 ddnwpsub w=12.8u l=3.195u mf=4
-xwelln2 outn 0 ddnwpsub w=6.4u l=3.195u
+* Plates that no closed switch reaches float in some states, and with every switch well on VDD only
+* junction leakage sets them, which the operating point does not always find. 1 Gohm to VCMI holds them.
+rholdatp xcore.atp vcmi 1g
+rholdatn xcore.atn vcmi 1g
+rholdasp xcore.asp vcmi 1g
+rholdasn xcore.asn vcmi 1g
+rholdafp xcore.afp vcmi 1g
+rholdafn xcore.afn vcmi 1g
+rholdbtp xcore.btp vcmi 1g
+rholdbtn xcore.btn vcmi 1g
+rholdbsp xcore.bsp vcmi 1g
+rholdbsn xcore.bsn vcmi 1g
+rholdbfp xcore.bfp vcmi 1g
+rholdbfn xcore.bfn vcmi 1g
+rholddump xcore.dump vcmi 1g
+rholddumn xcore.dumn vcmi 1g
 
 .csparam vddval={vdd}
 
 .control
 set num_threads=1
-option rshunt=1e12
+* Direct Newton never converges here and every operating point ends in gmin stepping, so noopiter
+* goes there at once, which saves about a sixth of the iterations.
+option rshunt=1e12 noopiter
 set dmworst = 180
 set cmworst = 180
 set bstworst = 180
@@ -115,125 +128,154 @@ set boosters = ( bn1 bn2 bp1 bp2 )
 set drives = ( xcore.xota.bnn xcore.xota.bnp xcore.xota.bpn xcore.xota.bpp )
 set gates = ( xcore.xota.gnn xcore.xota.gnp xcore.xota.gpn xcore.xota.gpp )
 set controls = ( atop btop asum bsum acfo bcfo acso bcso ain adp adn adz bdp bdn bdz dum rst p1 p2 )
-foreach state 1 2 3 4 5
-  foreach control $controls
-    alter @v{$control}[dc] = 0
-  end
-  if $state = 1
-    set label = transfer
-    set on = ( asum acfo acso btop bcfo bcso p1 )
-  end
-  if $state = 2
-    set label = amplify
-    set on = ( asum acfo adp btop bcfo bcso p1 )
-  end
-  if $state = 3
-    set label = c9
-    set on = ( bsum bcfo bdp atop ain dum p1 )
-  end
-  if $state = 4
-    set label = slot
-    set on = ( asum acfo adp p2 )
-  end
-  if $state = 5
-    set label = hold
-    set on = ( bsum bcfo bcso atop acfo acso p1 )
-  end
-  foreach control $on
-    alter @v{$control}[dc] = $&vddval
-  end
-  foreach mode 1 2
-    if $mode = 1
-      set kind = dm
-      alter @von[acphase] = 180
-      alter @ion[acphase] = 180
-    else
-      set kind = cm
-      alter @von[acphase] = 0
-      alter @ion[acphase] = 0
-    end
-    alter @vop[acmag] = 1
-    alter @von[acmag] = 1
-    ac dec 20 1k 10g
-    set voltage_run = $curplot
-    if $mode = 1
-      let vx = (v(outp)-v(outn))/2
-      let ix = (i(vop)-i(von))/2
-    else
-      let vx = (v(outp)+v(outn))/2
-      let ix = (i(vop)+i(von))/2
-    end
-    alter @vop[acmag] = 0
-    alter @von[acmag] = 0
-    alter @iop[acmag] = 1
-    alter @ion[acmag] = 1
-    ac dec 20 1k 10g
-    if $mode = 1
-      let vy = (v(outp)-v(outn))/2
-      let iy = (i(vop)-i(von))/2
-    else
-      let vy = (v(outp)+v(outn))/2
-      let iy = (i(vop)+i(von))/2
-    end
-    alter @iop[acmag] = 0
-    alter @ion[acmag] = 0
-    let tl = -1/(1-1/(2*({$voltage_run}.ix*vy-{$voltage_run}.vx*iy)+{$voltage_run}.vx+iy))
-    let tdb = db(tl)
-    let tph = 180*cph(tl)/pi
-    meas ac crossing when tdb=0
-    meas ac phase find tph when tdb=0
-    let wrapped = phase-360*floor((phase+180)/360)
-    let margin = 180+wrapped
-    let crossing_mhz = crossing/1e6
-    echo "{$kind}_margin_{$label}_deg = $&margin"
-    echo "{$kind}_crossing_{$label}_mhz = $&crossing_mhz"
-    if $mode = 1
-      if margin lt $dmworst
-        set dmworst = "$&margin"
-      end
-    else
-      if margin lt $cmworst
-        set cmworst = "$&margin"
-      end
-    end
+
+* Every state is taken at 0 V and at +-0.4 V differential output. The residue reaches -0.4 V only
+* with D = -1, so for that point the amplifying pair's Cs plates go to the opposite references.
+set targets = ( 0 0.4 -0.4 )
+set tags = ( 0 p400 m400 )
+foreach point 1 2 3
+  set target = $targets[$point]
+  set tag = $tags[$point]
+  alter @vtarget[dc] = $target
+  set adac = adp
+  set bdac = bdp
+  if $target < 0
+    set adac = adn
+    set bdac = bdn
   end
 
-  * each booster loop, with the main loop closed as the state leaves it
-  foreach k 1 2 3 4
-    set booster = $boosters[$k]
-    set drive = $drives[$k]
-    set gate = $gates[$k]
-    alter @iv{$booster}[acmag] = $ginject
-    ac dec 20 1k 10g
-    set voltage_run = $curplot
-    let vx = v($gate)
-    let ix = -((v($drive)-v($gate))*$ginject + $ginject)
-    alter @iv{$booster}[acmag] = 0
-    alter @is{$booster}[acmag] = 1
-    ac dec 20 1k 10g
-    let vy = v($gate)
-    let iy = -((v($drive)-v($gate))*$ginject)
-    alter @is{$booster}[acmag] = 0
-    let tl = -1/(1-1/(2*({$voltage_run}.ix*vy-{$voltage_run}.vx*iy)+{$voltage_run}.vx+iy))
-    let tdb = db(tl)
-    let tph = 180*cph(tl)/pi
-    let crossing = 0
-    meas ac crossing when tdb=0
-    meas ac phase find tph when tdb=0
-    let wrapped = phase-360*floor((phase+180)/360)
-    let margin = 180+wrapped
-    * a loop that never crosses 0 dB gets no margin
-    if crossing = 0
-      let margin = 0
+  foreach state 1 2 3 4 5
+    foreach control $controls
+      alter @v{$control}[dc] = 0
     end
-    let crossing_mhz = crossing/1e6
-    let lowgain = tdb[0]
-    echo "booster_{$booster}_margin_{$label}_deg = $&margin"
-    echo "booster_{$booster}_crossing_{$label}_mhz = $&crossing_mhz"
-    echo "booster_{$booster}_gain_{$label}_db = $&lowgain"
-    if margin lt $bstworst
-      set bstworst = "$&margin"
+    if $state = 1
+      set label = transfer
+      set on = ( asum acfo acso btop bcfo bcso p1 )
     end
+    if $state = 2
+      set label = amplify
+      set on = ( asum acfo $adac btop bcfo bcso p1 )
+    end
+    if $state = 3
+      set label = c9
+      set on = ( bsum bcfo $bdac atop ain dum p1 )
+    end
+    if $state = 4
+      set label = slot
+      set on = ( asum acfo $adac p2 )
+    end
+    if $state = 5
+      set label = hold
+      set on = ( bsum bcfo bcso atop acfo acso p1 )
+    end
+    foreach control $on
+      alter @v{$control}[dc] = $&vddval
+    end
+
+    * output reached by the servo
+    op
+    let reached = v(outp)-v(outn)
+    let goal = $target
+    let miss_mv = 1e3*abs(reached-goal)
+    echo "output_{$label}_{$tag}_v = $&reached"
+    if miss_mv gt 10
+      echo "error: the servo left the output $&miss_mv mV from its target in $label"
+    end
+
+    foreach mode 1 2
+      if $mode = 1
+        set kind = dm
+        alter @von[acphase] = 180
+        alter @ion[acphase] = 180
+      else
+        set kind = cm
+        alter @von[acphase] = 0
+        alter @ion[acphase] = 0
+      end
+      alter @vop[acmag] = 1
+      alter @von[acmag] = 1
+      ac dec 20 1k 10g
+      set voltage_run = $curplot
+      if $mode = 1
+        let vx = (v(outp)-v(outn))/2
+        let ix = (i(vop)-i(von))/2
+      else
+        let vx = (v(outp)+v(outn))/2
+        let ix = (i(vop)+i(von))/2
+      end
+      alter @vop[acmag] = 0
+      alter @von[acmag] = 0
+      alter @iop[acmag] = 1
+      alter @ion[acmag] = 1
+      ac dec 20 1k 10g
+      if $mode = 1
+        let vy = (v(outp)-v(outn))/2
+        let iy = (i(vop)-i(von))/2
+      else
+        let vy = (v(outp)+v(outn))/2
+        let iy = (i(vop)+i(von))/2
+      end
+      alter @iop[acmag] = 0
+      alter @ion[acmag] = 0
+      let tl = -1/(1-1/(2*({$voltage_run}.ix*vy-{$voltage_run}.vx*iy)+{$voltage_run}.vx+iy))
+      let tdb = db(tl)
+      let tph = 180*cph(tl)/pi
+      meas ac crossing when tdb=0
+      meas ac phase find tph when tdb=0
+      let wrapped = phase-360*floor((phase+180)/360)
+      let margin = 180+wrapped
+      let crossing_mhz = crossing/1e6
+      echo "{$kind}_margin_{$label}_{$tag}_deg = $&margin"
+      echo "{$kind}_crossing_{$label}_{$tag}_mhz = $&crossing_mhz"
+      if $mode = 1
+        if margin lt $dmworst
+          set dmworst = "$&margin"
+        end
+      else
+        if margin lt $cmworst
+          set cmworst = "$&margin"
+        end
+      end
+    end
+
+    * each booster loop, with the main loop closed as the state leaves it
+    foreach k 1 2 3 4
+      set booster = $boosters[$k]
+      set drive = $drives[$k]
+      set gate = $gates[$k]
+      alter @iv{$booster}[acmag] = $ginject
+      ac dec 20 1k 10g
+      set voltage_run = $curplot
+      let vx = v($gate)
+      let ix = -((v($drive)-v($gate))*$ginject + $ginject)
+      alter @iv{$booster}[acmag] = 0
+      alter @is{$booster}[acmag] = 1
+      ac dec 20 1k 10g
+      let vy = v($gate)
+      let iy = -((v($drive)-v($gate))*$ginject)
+      alter @is{$booster}[acmag] = 0
+      let tl = -1/(1-1/(2*({$voltage_run}.ix*vy-{$voltage_run}.vx*iy)+{$voltage_run}.vx+iy))
+      let tdb = db(tl)
+      let tph = 180*cph(tl)/pi
+      let crossing = 0
+      meas ac crossing when tdb=0
+      meas ac phase find tph when tdb=0
+      let wrapped = phase-360*floor((phase+180)/360)
+      let margin = 180+wrapped
+      * a loop that never crosses 0 dB gets no margin
+      if crossing = 0
+        let margin = 0
+      end
+      let crossing_mhz = crossing/1e6
+      let lowgain = tdb[0]
+      echo "booster_{$booster}_margin_{$label}_{$tag}_deg = $&margin"
+      echo "booster_{$booster}_crossing_{$label}_{$tag}_mhz = $&crossing_mhz"
+      echo "booster_{$booster}_gain_{$label}_{$tag}_db = $&lowgain"
+      if margin lt $bstworst
+        set bstworst = "$&margin"
+      end
+    end
+    destroy all
   end
 end
 echo "dm_phase_margin_deg = $dmworst"

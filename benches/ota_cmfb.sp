@@ -38,8 +38,8 @@ xtrkp outp vcmi cap_cmim w=25.82u l=25.82u
 xtrkn outn vcmi cap_cmim w=25.82u l=25.82u
 xcmpp outp 0 cap_cmim w=4.5u l=4.5u
 xcmpn outn 0 cap_cmim w=4.5u l=4.5u
-xrstp outp inn rst rstb 0 switches
-xrstn outn inp rst rstb 0 switches
+xrstp outp inn rst rstb vdd 0 switches
+xrstn outn inp rst rstb vdd 0 switches
 
 .control
 set num_threads=1

@@ -35,77 +35,57 @@ vdum dum 0 0
 vdumb dumb 0 {vdd}
 
 * side p feedback pair
-xcfop0 outp bfp fb fbb 0 switches
-xcfop1 outp bfp fb fbb 0 switches
-xcfop2 outp bfp fb fbb 0 switches
-xcfop3 outp bfp fb fbb 0 switches
-xcsop0 outp bsp cso csob 0 switches
-xcsop1 outp bsp cso csob 0 switches
-xcsop2 outp bsp cso csob 0 switches
-xcsop3 outp bsp cso csob 0 switches
-xdacp0 bsp vrefp dac dacb 0 switches
-xdacp1 bsp vrefp dac dacb 0 switches
-xdacp2 bsp vrefp dac dacb 0 switches
-xdacp3 bsp vrefp dac dacb 0 switches
-xsump0 topp sump fb fbb 0 switches
-xsump1 topp sump fb fbb 0 switches
-xsump2 topp sump fb fbb 0 switches
-xsump3 topp sump fb fbb 0 switches
+xcfop0 outp bfp fb fbb vdd 0 switches
+xcfop1 outp bfp fb fbb vdd 0 switches
+xcfop2 outp bfp fb fbb vdd 0 switches
+xcfop3 outp bfp fb fbb vdd 0 switches
+xcsop0 outp bsp cso csob vdd 0 switches
+xcsop1 outp bsp cso csob vdd 0 switches
+xdacp0 bsp vrefp dac dacb vdd 0 switches
+xdacp1 bsp vrefp dac dacb vdd 0 switches
+xsump0 topp sump fb fbb vcmi 0 switches
+xsump1 topp sump fb fbb vcmi 0 switches
 xcfp bfp topp cap_cmim w=18.26u l=18.26u
 xcsp bsp topp cap_cmim w=18.26u l=18.26u
 * side p tracking pair, dummy and comparators
-xtcfp0 outp tfp trk trkb 0 switches
-xtcfp1 outp tfp trk trkb 0 switches
-xtcfp2 outp tfp trk trkb 0 switches
-xtcfp3 outp tfp trk trkb 0 switches
-xtcsp0 outp tsp trk trkb 0 switches
-xtcsp1 outp tsp trk trkb 0 switches
-xtcsp2 outp tsp trk trkb 0 switches
-xtcsp3 outp tsp trk trkb 0 switches
-xttopp0 ttopp vcmi trk trkb 0 switches
-xttopp1 ttopp vcmi trk trkb 0 switches
+xtcfp0 outp tfp trk trkb vdd 0 switches
+xtcfp1 outp tfp trk trkb vdd 0 switches
+xtcfp2 outp tfp trk trkb vdd 0 switches
+xtcfp3 outp tfp trk trkb vdd 0 switches
+xtcsp0 outp tsp trk trkb vdd 0 switches
+xtcsp1 outp tsp trk trkb vdd 0 switches
+xttopp0 ttopp vcmi trk trkb vcmi 0 switches
 xtcfp tfp ttopp cap_cmim w=18.26u l=18.26u
 xtcsp tsp ttopp cap_cmim w=18.26u l=18.26u
-xdump0 outp dmp dum dumb 0 switches
-xdump1 outp dmp dum dumb 0 switches
+xdump0 outp dmp dum dumb vdd 0 switches
 xdmp dmp vcmi cap_cmim w=25.82u l=25.82u
 xcmpp1 outp 0 cap_cmim w=3.2u l=3.2u
 xcmpp2 outp 0 cap_cmim w=3.2u l=3.2u
 
 * side n feedback pair
-xcfon0 outn bfn fb fbb 0 switches
-xcfon1 outn bfn fb fbb 0 switches
-xcfon2 outn bfn fb fbb 0 switches
-xcfon3 outn bfn fb fbb 0 switches
-xcson0 outn bsn cso csob 0 switches
-xcson1 outn bsn cso csob 0 switches
-xcson2 outn bsn cso csob 0 switches
-xcson3 outn bsn cso csob 0 switches
-xdacn0 bsn vrefn dac dacb 0 switches
-xdacn1 bsn vrefn dac dacb 0 switches
-xdacn2 bsn vrefn dac dacb 0 switches
-xdacn3 bsn vrefn dac dacb 0 switches
-xsumn0 topn sumn fb fbb 0 switches
-xsumn1 topn sumn fb fbb 0 switches
-xsumn2 topn sumn fb fbb 0 switches
-xsumn3 topn sumn fb fbb 0 switches
+xcfon0 outn bfn fb fbb vdd 0 switches
+xcfon1 outn bfn fb fbb vdd 0 switches
+xcfon2 outn bfn fb fbb vdd 0 switches
+xcfon3 outn bfn fb fbb vdd 0 switches
+xcson0 outn bsn cso csob vdd 0 switches
+xcson1 outn bsn cso csob vdd 0 switches
+xdacn0 bsn vrefn dac dacb vdd 0 switches
+xdacn1 bsn vrefn dac dacb vdd 0 switches
+xsumn0 topn sumn fb fbb vcmi 0 switches
+xsumn1 topn sumn fb fbb vcmi 0 switches
 xcfn bfn topn cap_cmim w=18.26u l=18.26u
 xcsn bsn topn cap_cmim w=18.26u l=18.26u
 * side n tracking pair, dummy and comparators
-xtcfn0 outn tfn trk trkb 0 switches
-xtcfn1 outn tfn trk trkb 0 switches
-xtcfn2 outn tfn trk trkb 0 switches
-xtcfn3 outn tfn trk trkb 0 switches
-xtcsn0 outn tsn trk trkb 0 switches
-xtcsn1 outn tsn trk trkb 0 switches
-xtcsn2 outn tsn trk trkb 0 switches
-xtcsn3 outn tsn trk trkb 0 switches
-xttopn0 ttopn vcmi trk trkb 0 switches
-xttopn1 ttopn vcmi trk trkb 0 switches
+xtcfn0 outn tfn trk trkb vdd 0 switches
+xtcfn1 outn tfn trk trkb vdd 0 switches
+xtcfn2 outn tfn trk trkb vdd 0 switches
+xtcfn3 outn tfn trk trkb vdd 0 switches
+xtcsn0 outn tsn trk trkb vdd 0 switches
+xtcsn1 outn tsn trk trkb vdd 0 switches
+xttopn0 ttopn vcmi trk trkb vcmi 0 switches
 xtcfn tfn ttopn cap_cmim w=18.26u l=18.26u
 xtcsn tsn ttopn cap_cmim w=18.26u l=18.26u
-xdumn0 outn dmn dum dumb 0 switches
-xdumn1 outn dmn dum dumb 0 switches
+xdumn0 outn dmn dum dumb vdd 0 switches
 xdmn dmn vcmi cap_cmim w=25.82u l=25.82u
 xcmpn1 outn 0 cap_cmim w=3.2u l=3.2u
 xcmpn2 outn 0 cap_cmim w=3.2u l=3.2u

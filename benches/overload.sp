@@ -44,7 +44,28 @@ set num_threads=1
 * the bridges place their own breakpoints, so the default of 7 is kept.
 set xtrtol=7
 save v(valid) v(track) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+* every net that a switch of the core touches, with the core's ports under their outer names
+save v(vdd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vcm) v(xdut.vcmi) v(xdut.outp) v(xdut.outn)
+save v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.dump) v(xdut.xcore.dumn)
+save v(xdut.xcore.atp) v(xdut.xcore.atn) v(xdut.xcore.asp) v(xdut.xcore.asn) v(xdut.xcore.afp) v(xdut.xcore.afn)
+save v(xdut.xcore.btp) v(xdut.xcore.btn) v(xdut.xcore.bsp) v(xdut.xcore.bsn) v(xdut.xcore.bfp) v(xdut.xcore.bfn)
 tran 2n 7.6u 0 2n uic
+
+* The top-plate, summing and reset switches have their wells on VCMI and every other switch on VDD,
+* so the forward bias is the higher of the highest terminal over VDD and the highest of those terminals
+* over VCMI. It is taken on the simulator's own time points, which linearize would thin out.
+let top = v(vinp)
+foreach net vinn vrefp vrefn vcm xdut.vcmi xdut.outp xdut.outn xdut.xcore.sump xdut.xcore.sumn xdut.xcore.dump xdut.xcore.dumn xdut.xcore.atp xdut.xcore.atn xdut.xcore.asp xdut.xcore.asn xdut.xcore.afp xdut.xcore.afn xdut.xcore.btp xdut.xcore.btn xdut.xcore.bsp xdut.xcore.bsn xdut.xcore.bfp xdut.xcore.bfn
+  let top = (top + v($net) + abs(top - v($net))) / 2
+end
+let forward = top - v(vdd)
+foreach net xdut.xcore.sump xdut.xcore.sumn xdut.xcore.atp xdut.xcore.atn xdut.xcore.btp xdut.xcore.btn
+  let above = v($net) - v(xdut.vcmi)
+  let forward = (forward + above + abs(forward - above)) / 2
+end
+set raw = $curplot
+
 linearize
 let valid = v(valid)
 let track = v(track)
@@ -61,5 +82,7 @@ let code0 = v(code0)
 set wr_singlescale
 set wr_vecnames
 wrdata overload.txt valid track code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+setplot $raw
+meas tran well_forward_v max forward
 .endc
 .end

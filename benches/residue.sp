@@ -43,17 +43,13 @@ xiotaref iotaref iotaref 0 0 sg13_lv_nmos w=11.4u l=2u
 
 .option reltol=1e-4 klu
 
-* n-well of the output switches, which Magic does not extract: per side four sw2 wells of
-* 12.8 x 3.195 um and one unit well of 6.4 x 3.195 um, each over nBuLay
-xwellp1 outp 0 ddnwpsub w=12.8u l=3.195u mf=4
-xwellp2 outp 0 ddnwpsub w=6.4u l=3.195u
-xwelln1 outn 0 ddnwpsub w=12.8u l=3.195u mf=4
-xwelln2 outn 0 ddnwpsub w=6.4u l=3.195u
+.csparam vddval={vdd}
 
 * Each step is read 45 ns after the new feedback pair closes, against 2 x 0 V - D x (VREFP - VREFN) at the pins.
 .control
 set num_threads=1
 save v(outp) v(outn) v(asum) v(bsum) v(vrefp) v(vrefn) v(dp) v(dn) v(vcmi) v(vcmiref) v(xcore.sump) v(xcore.sumn) v(xcore.xota.tail)
+save v(xcore.xota.fn) v(xcore.xota.fp) v(xcore.xota.bnn) v(xcore.xota.bnp) v(xcore.xota.bpn) v(xcore.xota.bpp)
 tran 1n 1.7u uic
 let vout = v(outp) - v(outn)
 let vref_pins = v(vrefp) - v(vrefn)
@@ -92,6 +88,38 @@ echo "error_up_mv = $&error2"
 echo "error_down_mv = $&error4"
 echo "step_up_from_v = $&start2"
 echo "step_down_from_v = $&start4"
+
+* fold nodes and booster outputs from each new pair closing to 45 ns later
+let fold_low = 10
+let booster_wide = 0
+let booster_near = 10
+foreach start $&close2 $&close4
+  let stop = $start + 45n
+  foreach node fn fp
+    meas tran lowest min v(xcore.xota.$node) from=$start to=$&stop
+    if lowest < fold_low
+      let fold_low = lowest
+    end
+  end
+  foreach node bnn bnp bpn bpp
+    meas tran highest max v(xcore.xota.$node) from=$start to=$&stop
+    meas tran lowest min v(xcore.xota.$node) from=$start to=$&stop
+    if highest - lowest > booster_wide
+      let booster_wide = highest - lowest
+    end
+    if lowest < booster_near
+      let booster_near = lowest
+    end
+    if $&vddval - highest < booster_near
+      let booster_near = $&vddval - highest
+    end
+  end
+end
+let booster_swing_mv = 1e3 * booster_wide
+let booster_rail_mv = 1e3 * booster_near
+echo "fold_min_v = $&fold_low"
+echo "booster_swing_mv = $&booster_swing_mv"
+echo "booster_rail_mv = $&booster_rail_mv"
 
 * VCMI and the summing-node common mode in C0 to C5. C0 starts at the edge at 1.1 us; A closes
 * the loop in C0, C2 and C4, B in C1, C3 and C5.

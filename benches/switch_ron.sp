@@ -5,7 +5,7 @@ von on 0 {vdd}
 vonb onb 0 0
 vch a 0 0.55
 vtest a t 0
-xsw t b on onb 0 switches
+xsw t b on onb vdd 0 switches
 itest b 0 10u
 
 .control

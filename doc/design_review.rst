@@ -233,6 +233,46 @@ Each finding gives its severity, the fix that the design carries and the run or 
      - Each input is the mean over 30 to 10 ns before its sampling edge.
      - tests/test_measure.py, a record whose input is kicked at the edge.
 
+Review of the drawn core
+------------------------
+
+The drawn and extracted core was read against its rows at the three corners. V15, V18 and V19 are fixed in
+this build. V16, V17 and V20 to V23 (standby and wake-up as the chip meets them, and the CPU budget) are not
+built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V15
+     - The OTA's tail carried more than a fold source, so a full-scale step starved one fold node, its
+       PMOS cascode turned off and its booster railed (residue error 26.8 mV at ss_0C_1v08).
+     - Serious
+     - Tail cut to 12 units of the bias diode with the input pair at a gm/ID near 27, fold sources at
+       1.3 to 1.45 times the tail at every corner, the output stack and the booster mirrors resized so that
+       the full-scale gain stays over 74 dB, and the sink replica at the sink density (doc/failures.md).
+     - The residue bench's fold_min_v, booster_swing_mv and booster_rail_mv; rows residue_error, vcmi_step
+       and overload_recovery on the extracted core; the noise bench before and after (doc/failures.md).
+   * - V18
+     - Loop margins were taken only at zero differential output.
+     - Serious
+     - The loop bench and the ota bench take every loop (main, common mode and each booster) in every
+       state at 0 V and at +0.4 V and -0.4 V differential output, with the DAC state of that sign.
+     - Rows ota_phase_margin, cm_phase_margin and booster_phase_margin, the worst over the three outputs.
+   * - V19
+     - Switch wells sat on terminal A and were forward-biased by up to 0.4 V in normal operation and
+       0.85 V in an over-range run.
+     - Moderate
+     - Every switch well is on VDD, except those of the top-plate, summing and reset switches, whose
+       terminals stay near VCMI and whose wells are on VCMI. The feedback switches take four units for
+       their on-resistance at mid-rail at the slow corner.
+     - Own row switch_well (overload bench, well_forward_v at most 0.2 V); switch_ron at mid-rail.
+
 Noise budget and the transfer cycle
 -----------------------------------
 

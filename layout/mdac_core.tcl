@@ -53,7 +53,7 @@ proc stack {from to x y} {
     for {set k $from} {$k < $to} {incr k} {via $k $x $y}
 }
 
-# switch unit: NMOS 8u/0.13u in four fingers under PMOS 16u/0.13u in eight, PMOS well on A
+# switch unit: NMOS 8u/0.13u in four fingers under PMOS 16u/0.13u in eight, PMOS well on the rail W
 
 set nmos [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 4 \
     topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
@@ -62,20 +62,22 @@ set pmos [magic::gencell_makecell sg13g2::sg13_lv_pmos w 2 l 0.13 nf 8 \
 
 set unit_w 6.4
 set xp 2.8
-set yp 5.2
+set yp 5.9
 set xn [expr {$xp - 1.02}]
 set yn 2.3
 set bar_a [list [expr {$yp - 0.79}] [expr {$yp - 0.49}]]
 set bar_b [list [expr {$yp + 0.3}] [expr {$yp + 0.6}]]
 set bar_on [list [expr {$yn - 1.205}] [expr {$yn - 1.045}]]
 set bar_onb [list [expr {$yp + 1.045}] [expr {$yp + 1.205}]]
+set rail_vdd [list [expr {$yp + 1.65}] [expr {$yp + 2.05}]]
 
 load switches
 place $nmos $xn $yn
 place $pmos $xp $yp
 
-# Source and drain strips alternate A, B from the left, and the NMOS ones run up into the PMOS.
-# The PMOS generator puts the vias of even strips low and of odd strips high, under the two bars.
+# Source and drain strips alternate A, B from the left, and each NMOS strip runs up into the PMOS
+# strip above it. The PMOS generator puts the vias of even strips low and of odd strips high, under
+# the two bars.
 for {set j 0} {$j < 5} {incr j} {
     set x [expr {$xp - 2.04 + 0.51 * $j}]
     rect m1 [expr {$x - 0.13}] [expr {$yn + 0.9}] [expr {$x + 0.13}] [expr {$yp - 0.9}]
@@ -87,20 +89,20 @@ rect m2 0 [lindex $bar_b 0] $unit_w [lindex $bar_b 1]
 rect m1 0 [lindex $bar_on 0] $unit_w [lindex $bar_on 1]
 rect m1 0 [lindex $bar_onb 0] $unit_w [lindex $bar_onb 1]
 
-# substrate tie along the bottom, well tie beside the PMOS joined to the last A strip
+# substrate tie along the bottom, well tie along the top, both on rails that abut
 rect ptap 0 0.1 $unit_w 0.5
 rect ptapc 0.2 0.15 [expr {$unit_w - 0.2}] 0.45
 rect m1 0 0.1 $unit_w 0.5
-set xt [expr {$xp + 2.6}]
-rect ntap $xt [expr {$yp - 0.9}] [expr {$xt + 0.4}] [expr {$yp + 0.7}]
-rect ntapc [expr {$xt + 0.05}] [expr {$yp - 0.85}] [expr {$xt + 0.35}] [expr {$yp + 0.65}]
-rect m1 [expr {$xp + 2.04}] [expr {$yp - 0.6}] [expr {$xt + 0.3}] [expr {$yp - 0.2}]
-rect nwell 0 [expr {$yn + 1.405}] $unit_w [expr {$yp + 1.7}]
+rect ntap 0.3 [lindex $rail_vdd 0] [expr {$unit_w - 0.3}] [lindex $rail_vdd 1]
+rect ntapc 0.35 [expr {[lindex $rail_vdd 0] + 0.05}] [expr {$unit_w - 0.35}] [expr {[lindex $rail_vdd 1] - 0.05}]
+rect m1 0 [lindex $rail_vdd 0] $unit_w [lindex $rail_vdd 1]
+rect nwell 0 [expr {$yp - 1.405}] $unit_w [expr {[lindex $rail_vdd 1] + 0.35}]
 
 port_label A m2 0 [lindex $bar_a 0] $unit_w [lindex $bar_a 1]
 port_label B m2 0 [lindex $bar_b 0] $unit_w [lindex $bar_b 1]
 port_label ON m1 0 [lindex $bar_on 0] $unit_w [lindex $bar_on 1]
 port_label ONB m1 0 [lindex $bar_onb 0] $unit_w [lindex $bar_onb 1]
+port_label W m1 0 [lindex $rail_vdd 0] $unit_w [lindex $rail_vdd 1]
 port_label VSS m1 0 0.1 $unit_w 0.5
 save switches
 
@@ -331,7 +333,7 @@ set ota_rows {
     {p {XMSP0 XMSP1 XMSP4 XMSP5 XMENP XMOFF4 XMOFF5 XMSP7 XMSP6 XMSP3 XMSP2}}
     {p {XMAT1 XMAR1 XMAS1 XMBF1 XMBG1 XMBC1 XMBD1 XMB2 XMB3 XMB6 XMBD2 XMBC2 XMBG2 XMBF2 XMAS2 XMAR2 XMAT2}}
     {p {XMPS1 XMPC1 XMPC2 XMPS2}}
-    {c {XCBN1 XCBP1 XCC1 XCS1 XCS2 XCC2 XCBP2 XCBN2}}
+    {c {XCBN1 XCBP1 XCS1 XCC1 XCC2 XCS2 XCBP2 XCBN2}}
 }
 
 # Devices that the floorplan does not name yet go on rows of their own, so that none is lost.
@@ -641,15 +643,16 @@ set inside 0
 while {[gets $f line] >= 0} {
     set words [regexp -all -inline {\S+} $line]
     if {[lindex $words 0] eq ".subckt"} {set inside [expr {[lindex $words 1] eq "mdac_core"}]}
-    if {$inside && [lindex $words end] in {switches sw2} && [llength $words] == 7} {
-        dict set switch_nets [lindex $words 0] [list {*}[lrange $words 1 4] [expr {[lindex $words end] eq "sw2" ? 2 : 1}]]
+    if {$inside && [lindex $words end] in {switches sw2 sw4} && [llength $words] == 8} {
+        dict set switch_nets [lindex $words 0] [list {*}[lrange $words 1 4] \
+            [dict get {switches 1 sw2 2 sw4 4} [lindex $words end]] [lindex $words 5]]
     }
 }
 close $f
 set order(a) {xainsp xainfp xainsn xainfn xadz xadnn xadnp xadpn xadpp xacson xacsop xacfon xacfop
     xatopn xatopp xasumn xasump}
-set order(b) {xdump xdumn xbdz xbdnn xbdnp xbdpn xbdpp xbcson xbcsop xbcfon xbcfop xbtopn xbtopp
-    xrstn xrstp xbsumn xbsump}
+set order(b) {xdump xdumn xdclrp xdclrn xbdz xbdnn xbdnp xbdpn xbdpp xbcson xbcsop xbcfon xbcfop
+    xbtopn xbtopp xrstn xrstp xbsumn xbsump}
 foreach name [dict keys $switch_nets] {
     if {$name ni [concat $order(a) $order(b)]} {lappend order(b) $name}
 }
@@ -670,8 +673,8 @@ set signal_a [concat $buses_down {SUMP VREFP SUMN VREFN VCMI OUTP VINP OUTN VINN
 set signal_b [concat $buses_up {SUMP VREFP SUMN VREFN OUTP OUTN VCM}]
 foreach net $signal_a i [lsearch -all $signal_a *] {dict set track a $net [expr {-7.0 - $bus_pitch * $i}]}
 foreach net $signal_b i [lsearch -all $signal_b *] {dict set track b $net [expr {$array_h + 7.0 + $bus_pitch * $i}]}
-set y_row(a) [expr {-7.0 - $bus_pitch * [llength $signal_a] - 9.0}]
-set y_row(b) [expr {$array_h + 7.0 + $bus_pitch * [llength $signal_b] + 9.0}]
+set y_row(a) [expr {-7.0 - $bus_pitch * [llength $signal_a] - 9.7}]
+set y_row(b) [expr {$array_h + 7.0 + $bus_pitch * [llength $signal_b] + 9.7}]
 set sign(a) 1
 set sign(b) -1
 
@@ -681,7 +684,7 @@ proc row_y {side local} {
 }
 
 proc switch_row {side instances} {
-    global unit_w gap track reach
+    global unit_w gap track reach yp vdd_end
     set controls {VSS}
     foreach inst $instances {
         foreach net [lrange $inst 3 4] {if {[lsearch -exact $controls $net] < 0} {lappend controls $net}}
@@ -689,8 +692,11 @@ proc switch_row {side instances} {
     foreach net $controls i [lsearch -all $controls *] {dict set track c$side $net [row_y $side [expr {-2.0 - 0.8 * $i}]]}
 
     set x0 0
+    set rails {}
     foreach inst $instances {
-        lassign $inst name a b on onb units
+        lassign $inst name a b on onb units well
+        if {![llength $rails] || [lindex $rails end 0] ne $well} {lappend rails [list $well $x0 $x0]}
+        lset rails end 2 [expr {$x0 + $units * $unit_w}]
         for {set u 0} {$u < $units} {incr u} {
             if {$side eq "a"} {
                 place switches [expr {$x0 + $u * $unit_w}] [row_y a 0]
@@ -701,23 +707,28 @@ proc switch_row {side instances} {
 
         # A rises on Metal3 over the B bar, B rises straight on Metal2
         set x [expr {$x0 + 1.0}]
-        via 2 $x [row_y $side 4.56]
-        vline m3 $x [row_y $side 4.56] [row_y $side 7.6]
-        via 2 $x [row_y $side 7.6]
-        vline m2 $x [row_y $side 7.6] [dict get $track $side $a]
+        via 2 $x [row_y $side [expr {$yp - 0.64}]]
+        vline m3 $x [row_y $side [expr {$yp - 0.64}]] [row_y $side [expr {$yp + 2.4}]]
+        via 2 $x [row_y $side [expr {$yp + 2.4}]]
+        vline m2 $x [row_y $side [expr {$yp + 2.4}]] [dict get $track $side $a]
         via 2 $x [dict get $track $side $a]
         lappend reach($side,$a) $x
+        if {$well eq $a} {
+            stack 1 3 $x [row_y $side [expr {$yp + 1.85}]]
+            vline m2 $x [row_y $side [expr {$yp + 1.85}]] [row_y $side [expr {$yp + 2.4}]]
+        }
         set x [expr {$x0 + 2.2}]
-        vline m2 $x [row_y $side 5.65] [dict get $track $side $b]
+        vline m2 $x [row_y $side [expr {$yp + 0.45}]] [dict get $track $side $b]
         via 2 $x [dict get $track $side $b]
         lappend reach($side,$b) $x
 
         # ONB comes down over the devices on Metal3, ON straight down on Metal2
         set x [expr {$x0 + 3.4}]
-        rect m1 [expr {$x - 0.2}] [row_y $side 6.245] [expr {$x + 0.2}] [row_y $side 6.645]
-        via 1 $x [row_y $side 6.445]
-        via 2 $x [row_y $side 6.445]
-        vline m3 $x [row_y $side 6.445] [row_y $side -1.0]
+        set y [row_y $side [expr {$yp + 1.245}]]
+        rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        via 1 $x $y
+        via 2 $x $y
+        vline m3 $x $y [row_y $side -1.0]
         via 2 $x [row_y $side -1.0]
         vline m2 $x [row_y $side -1.0] [dict get $track c$side $onb]
         via 2 $x [dict get $track c$side $onb]
@@ -739,13 +750,29 @@ proc switch_row {side instances} {
     vline m2 0.5 [row_y $side 0.3] [dict get $track c$side VSS]
     via 2 0.5 [dict get $track c$side VSS]
     lappend reach(c$side,VSS) 0.5
+
+    # Well rails across the gaps, one for each run of instances with the same well. A VCMI rail is
+    # tied to the A terminal of its top-plate or reset switches; the VDD rail goes to the side bus.
+    foreach rail $rails {
+        lassign $rail well x1 x2
+        if {$well eq "VDD"} {
+            if {$x2 < $x_end} {
+                set x2 [expr {$x2 + 1.1}]
+                stack 1 5 [expr {$x2 - 0.3}] [row_y $side [expr {$yp + 1.85}]]
+            }
+            set vdd_end($side) $x2
+        }
+        rect m1 $x1 [row_y $side [expr {$yp + 1.65}]] $x2 [row_y $side [expr {$yp + 2.05}]]
+    }
     return $x_end
 }
 
-set x_rows [expr {max([switch_row a $row_a], [switch_row b $row_b])}]
+set x_end(a) [switch_row a $row_a]
+set x_end(b) [switch_row b $row_b]
+set x_rows [expr {max($x_end(a), $x_end(b))}]
 
 # side bus on Metal4
-set side_nets {SUMP VREFP SUMN VREFN VCMI OUTP VSS OUTN VCM}
+set side_nets {SUMP VREFP SUMN VREFN VCMI OUTP VSS OUTN VCM VDD}
 set side_pitch 1.6
 set x_side [expr {$x_rows + 3.0}]
 set x_right [expr {$x_side + $side_pitch * [llength $side_nets] + 1.0}]
@@ -758,6 +785,24 @@ foreach net $side_nets i [lsearch -all $side_nets *] {
         lappend reach(a,VSS) $x
         lappend reach(ca,VSS) $x
         lappend reach(cb,VSS) $x
+    } elseif {$net eq "VDD"} {
+        # the well rails of both rows, reached on Metal1
+        set ya [row_y a [expr {$yp + 1.85}]]
+        set yb [row_y b [expr {$yp + 1.85}]]
+        # Where the VCMI rail ends the row, the VDD rail comes over it on Metal5.
+        foreach side {a b} y [list $ya $yb] {
+            if {$vdd_end($side) < $x_end($side)} {
+                rect m5 [expr {$vdd_end($side) - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                via 4 $x $y
+            } else {
+                rect m1 [expr {$x_end($side) - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+            }
+            stack 1 3 $x $y
+        }
+        vline m4 $x $ya $yb
+        via 3 $x $ya
+        via 3 $x $yb
+        continue
     } else {
         lappend reach(a,$net) $x
         lappend reach(b,$net) $x
@@ -808,11 +853,11 @@ load mdac_core
 set x_ota [expr {$x_right + 4.0 - $ox1}]
 set y_ota [expr {[tcl::mathfunc::min {*}[dict values [dict get $track ca]]] - 0.2 - $oy1}]
 place ota $x_ota $y_ota
-set y [expr {$y_ota + 3.0}]
-foreach {net pin} {SUMP INN VSS VSS SUMN INP VSS VSS OUTP SENSEP OUTN SENSEN VCM VCM} {
+set y [expr {$y_ota + 2.2}]
+foreach {net pin} {VDD VDD SUMP INN VSS VSS SUMN INP VSS VSS OUTP SENSEP OUTN SENSEN VCM VCM} {
     set xa [expr {$x_side + $side_pitch * [lsearch -exact $side_nets $net]}]
     set xb [expr {$x_ota + $spine_x($pin)}]
-    vline m4 $xa [expr {$y - 0.3}] [dict get $track a $net]
+    vline m4 $xa [expr {$y - 0.3}] [expr {$net eq "VDD" ? [row_y a [expr {$yp + 1.85}]] : [dict get $track a $net]}]
     rect m3 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
     foreach x [list $xa $xb] {rect via3 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
     set y [expr {$y + 0.8}]

@@ -5,18 +5,18 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MIN1
-l=0.5u
-w=48u
-ng=8
+l=0.35u
+w=128u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {input pair, weak inversion, short L for a small input capacitance} -330 200 0 0 0.2 0.2 {}
+T {input pair, deep weak inversion (gm/ID about 27) to keep the GBW on a 125 uA tail} -330 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 1 {name=MIN2
-l=0.5u
-w=48u
-ng=8
+l=0.35u
+w=128u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -24,26 +24,26 @@ spiceprefix=X
 T {input pair} -120 215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 220 0 0 {name=MTAIL
 l=2u
-w=205.2u
-ng=18
+w=136.8u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {tail, 18 x MB0 = 180 uA} 30 270 0 0 0.2 0.2 {}
+T {tail, 12 x MB0 = 125 uA, under each fold source at every corner so no side runs dry in a full-scale step} 30 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=MPS1
 l=1u
-w=192u
-ng=24
+w=240u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {fold source, 12 x MB2, about 140 uA; wide so that it keeps its gain with 0.17 V across it} -360 -350 0 0 0.2 0.2 {}
+T {fold source, 15 x MB2, about 175 uA, 1.3 to 1.45 times the tail; wide so that it keeps its gain with 0.17 V across it} -360 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 1 {name=MPS2
 l=1u
-w=192u
-ng=24
+w=240u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -51,8 +51,8 @@ spiceprefix=X
 T {fold source} 360 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -180 0 0 {name=MPC1
 l=0.3u
-w=96u
-ng=12
+w=192u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -60,26 +60,26 @@ spiceprefix=X
 T {PMOS cascode, boosted; wide for 0.15 V of saturation at 0.75 V out, short L for a light booster load} -305 -192 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 1 {name=MPC2
 l=0.3u
-w=96u
-ng=12
+w=192u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 T {PMOS cascode} 445 -192 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -40 0 0 {name=MNC1
-l=0.5u
-w=64u
-ng=8
+l=0.65u
+w=160u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {NMOS cascode, boosted; 0.18 V at 0.35 V out} -305 -52 0 0 0.2 0.2 {}
+T {NMOS cascode, boosted; 0.18 V at 0.35 V out, L = 0.65u for gain at 110 uA} -305 -52 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -40 0 1 {name=MNC2
-l=0.5u
-w=64u
-ng=8
+l=0.65u
+w=160u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -87,17 +87,17 @@ spiceprefix=X
 T {NMOS cascode} 445 -52 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 80 0 0 {name=MNS1
 l=1u
-w=75u
-ng=8
+w=150u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {CMFB-driven sink, about 50 uA at the density of MSR; short L keeps CTRL light for a fast CM loop} -360 130 0 0 0.2 0.2 {}
+T {CMFB-driven sink, about 110 uA at the density of MSR; short L keeps CTRL light for a fast CM loop} -360 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 80 0 1 {name=MNS2
 l=1u
-w=75u
-ng=8
+w=150u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -223,16 +223,16 @@ spiceprefix=X
 }
 T {booster pair, senses the sink drain} -900 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1240 120 0 1 {name=MAM1
-l=1u
+l=2u
 w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {booster mirror, L = 1u keeps its pole well above the booster crossing} -1500 210 0 0 0.2 0.2 {}
+T {booster mirror, L = 2u for booster gain; the larger cascode gate keeps its pole above the crossing} -1500 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -980 120 0 0 {name=MAO1
-l=1u
+l=2u
 w=2u
 ng=1
 m=1
@@ -268,7 +268,7 @@ spiceprefix=X
 }
 T {booster pair, senses the sink drain} 900 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 120 0 0 {name=MAM2
-l=1u
+l=2u
 w=2u
 ng=1
 m=1
@@ -277,7 +277,7 @@ spiceprefix=X
 }
 T {booster mirror} 1500 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 120 0 1 {name=MAO2
-l=1u
+l=2u
 w=2u
 ng=1
 m=1
@@ -349,7 +349,7 @@ spiceprefix=X
 }
 T {booster cascode} -910 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1480 -380 0 1 {name=MBM1
-l=1u
+l=2u
 w=4u
 ng=1
 m=1
@@ -358,7 +358,7 @@ spiceprefix=X
 }
 T {booster mirror} -1435 -392 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -980 -380 0 0 {name=MBO1
-l=1u
+l=2u
 w=4u
 ng=1
 m=1
@@ -430,7 +430,7 @@ spiceprefix=X
 }
 T {booster cascode} 910 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -380 0 0 {name=MBM2
-l=1u
+l=2u
 w=4u
 ng=1
 m=1
@@ -439,7 +439,7 @@ spiceprefix=X
 }
 T {booster mirror} 1575 -392 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -380 0 1 {name=MBO2
-l=1u
+l=2u
 w=4u
 ng=1
 m=1
@@ -752,7 +752,7 @@ spiceprefix=X
 T {sink reference current, as MB3} -860 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 840 0 0 {name=MSR
 l=1u
-w=17.7u
+w=15.2u
 ng=2
 m=1
 model=sg13_lv_nmos

@@ -87,7 +87,7 @@ conversion takes ten cycles, and CODE with VALID appears in the second cycle of 
 
 | Block | View | Contents |
 |---|---|---|
-| switches | xschem/switches.sch | transmission-gate unit, PMOS well tied to its driven terminal |
+| switches | xschem/switches.sch | transmission-gate unit, PMOS well on VDD, or on VCMI for the top-plate, summing and reset switches |
 | mdac | xschem/mdac.sch | two flip-around pairs of 0.5 pF + 0.5 pF per side (125 fF cap_cmim units) and the 1 pF dummy load |
 | ota | xschem/ota.sch | gain-boosted folded cascode with switched-capacitor CMFB |
 | comparator | xschem/comparator.sch | StrongARM with a signal pair and a threshold pair |

@@ -9,11 +9,11 @@ outputs with 20 fF.
 |---|---|---|---|
 | converter | dc_codes_typical, dc_codes, model_agreement | whole IP, logic by d_cosim; then the model's block runs | a command bench (`model/converter_bench.py`): one wake-up, 16 DC inputs at -0.3700 + k x 0.04933 V; `measure/converter.py` pairs the nth VALID with the nth TRACK pulse and fits a line through the end codes; then the block runs of the model at the same corner and the model on the 16 inputs as measured (doc/model.md) |
 | model_mc | dnl, sndr, inl_stretch | the model's block runs with one mismatch sample | a command bench (`model/mc_bench.py`), 30 samples a corner: DNL and INL from the model's transition levels, SNDR of a -1 dBFS sine in bin 2047 of 4096 |
-| overload | overload_recovery | whole IP, logic by d_cosim | one wake-up, then 0 V, +0.45 V, 0 V, -0.45 V and 0 V, one a conversion; `measure/overload.py` pairs VALIDs with TRACK pulses and prints the worst distance of a 0 V code after an over-range input from the first 0 V code |
+| overload | overload_recovery, switch_well | whole IP, logic by d_cosim | one wake-up, then 0 V, +0.45 V, 0 V, -0.45 V and 0 V, one a conversion; `measure/overload.py` pairs VALIDs with TRACK pulses and prints the worst distance of a 0 V code after an over-range input from the first 0 V code; the deck prints the highest voltage of any switch terminal above VDD, where every switch well sits, over the whole run |
 | phasegen | phasegen_slot, phasegen_gap | phasegen on the header's VDDL with the logic as kit gates on it, comparators, switch gates lumped | nine edges with the modes from the bench; the slot from the edge to the release of the feedback pair, the smallest gap between a control going off and another coming on (and between P1 and P2), the VDDL dip, and standby on both pins |
 | wakeup | wakeup, wakeup_stretch, vcmi_settle | whole IP, logic by d_cosim | EN edge with VIN at +0.2963 V; `measure/wakeup.py` finds the first code after which every code stays within 2 LSB of the settled one; VCMI at the first TRACK falling edge against the last |
-| residue | residue_error, vcmi_step, sum_cm | MDAC core with bias, ladder, comparators and phasegen, modes from the bench, and an unloaded copy of the bias | output steps from -0.4 V to +0.4 V and back in amplify, read 45 ns after the feedback pair closes; VCMI peak to peak within each of C0 to C5; summing-node common mode against the unloaded VCMI 45 ns into each amplify phase |
-| loop | ota_phase_margin, cm_phase_margin, booster_phase_margin | MDAC core held in transfer, amplify, C9, decision slot and wake hold | Tian's method at the OTA outputs, differential and common-mode injection, and at each of the four booster outputs through the rppd in front of its cascode gate; the worst margin of each kind |
+| residue | residue_error, vcmi_step, sum_cm | MDAC core with bias, ladder, comparators and phasegen, modes from the bench, and an unloaded copy of the bias | output steps from -0.4 V to +0.4 V and back in amplify, read 45 ns after the feedback pair closes; VCMI peak to peak within each of C0 to C5; summing-node common mode against the unloaded VCMI 45 ns into each amplify phase; over both full-scale steps, from the closing of the new pair to 45 ns later, the lowest voltage of either fold node (fold_min_v), the widest excursion of any booster output (booster_swing_mv) and the closest any booster output comes to VSS or VDD (booster_rail_mv) |
+| loop | ota_phase_margin, cm_phase_margin, booster_phase_margin | MDAC core held in transfer, amplify, C9, decision slot and wake hold, each with a DC servo holding the differential output at 0 V, +0.4 V and -0.4 V (at -0.4 V the amplifying pair takes D = -1, as the residue does) | Tian's method at the OTA outputs, differential and common-mode injection, and at each of the four booster outputs through the rppd in front of its cascode gate. Each margin is printed per state and output (dm_margin_amplify_p400_deg, with 0, p400 or m400), as is the output that the servo reached (output_amplify_m400_v), and a miss of more than 10 mV fails the run. The rows take the worst margin of each kind over all states and outputs |
 | ota | ota_gain_fs | OTA with bias and the MDAC switch loads, states held by the bench | DC gain at 0 and at +-0.4 V differential output (the DAC plates follow the sign, as they do in the converter), GBW, margins, a full-scale step and the supply current |
 | standby | standby_current | whole IP, logic as kit gates, EN low, CLK running | supply and reference currents averaged over 1 us |
 | power | power | whole IP, logic as kit gates | power of every source over one conversion after wake-up (2 to 3 us) |
@@ -22,7 +22,7 @@ outputs with 20 fF.
 | flow | flow_routing, flow_setup, flow_hold | the logic through the stock ORFS flow for ihp-sg13g2 (`flow/`) | routing violations (detailed-route DRC errors and antenna nets), and the worst setup and hold slack in OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner a session, with a 5% derate |
 
 The core's own configuration, signoff/mdac_core.toml, has one bench: `core_loop`, the differential loop of the
-extracted MDAC core in amplify with both comparators and the switches' output wells as load (row
+extracted MDAC core in amplify with both comparators as load (row
 ota_phase_margin of that configuration).
 
 Block benches carry no row of their own and are run while designing: `switch_ron`, `ota_cmfb`, `comparator`,

@@ -470,3 +470,29 @@ converter's own sequence. On top of it the two gains differed by about 0.2% at f
 Fix: with the Cs units resized (the note on the drawn core's ratio above) the converter's gain error is under
 0.1% at every corner, and the clean-clone run of commit 5c35470 read agreement_lsb = 1 at all three. The offset
 is still not modelled, so the model's codes run one LSB low for most inputs.
+
+## Switch wells below their terminals (switches, V19)
+
+Symptom: every switch unit had its PMOS well on terminal A, and B could rise above it whenever the switch was off. A run of `signoff sim signoff/ascycle.toml overload --corner tt_27C_1v20` on the extracted core, with every switch terminal net saved, showed it in normal operation: in the first 0 V conversion BSN reached 0.609 V at 1206.3 ns while the well of xbdpn sat on VREFN at 0.350 V, 0.26 V of forward bias, and ASN stood 0.25 V above the VREFN well of xadpn at 2006.3 ns. Over-range made it worse. In the +0.45 V conversion the OTA railed (OUTN at -0.016 V) and ASP reached 1.165 V at 3502.2 ns, 0.81 V above the well of xadnp (VREFN), 0.61 V above that of xainsp (VINP) and 0.42 V above that of xadpp (VREFP). The worst of the run was 0.845 V at 5511.6 ns in the -0.45 V conversion, where BSN stood above BSP, which carried the well of xbdz.
+
+Cause: a well on A is safe only where A is the highest terminal whenever the switch is off. For the DAC switches A is one reference while the plate swings to the other, for the input switches the plate follows the OTA output through the tracking phase, and for the short switches A is simply the other plate. With the well on A, a forward-biased junction clamps the plate and injects into the substrate.
+
+Attempt 1: the well of every switch on VDD, and the cell with a VDD port. With that well the PMOS body effect returns, so the unit was resized from the on-resistance sweep first. In the switch_ron circuit at ss_0C_1v08 (10 mV steps from 0.2 to 0.9 V), the former 8u/16u unit read 5.3 kohm at worst with its well on VDD, against 2.29 kohm with it on A. At a total width of 64 um the worst case was 2.32 kohm for 16u/48u, 2.05 kohm for 26u/38u and 2.05 kohm for 32u/32u, so the unit is now an NMOS and a PMOS of 32u/0.13u in 16 fingers each, and signal switches stay two units in parallel. `signoff sim signoff/ascycle.toml switch_ron --corner C --schematic` reads ron_max 229 ohm (tt_27C_1v20), 1856 ohm at 0.55 V (ss_0C_1v08) and 90 ohm (ff_85C_1v32), against 397, 2046 and 162 ohm for the former unit, so a sw2 is about 0.93 kohm at the slow corner. In the layout the unit is 9.68 um wide with a well tie rail along its top, and both switch rows reach the OTA's VDD spine through a VDD line of the side bus. The PMOS sits 0.7 um higher than before, because the nBuLay under a VDD well must stay 1.0 um from N+ diffusion of another net (NBL.e), which the NMOS became once the well left terminal A. The well diodes on OUTP and OUTN are gone from the benches, since no well sits on a signal now. The overload bench prints well_forward_v, the highest switch terminal above VDD over the run, for the switch_well row. It reads 0.033 V at 3710.7 ns (in the +0.45 V conversion) at tt_27C_1v20 on the extracted core, with codes 512, 1023, 514, 0 and 510 (error_lsb 2, as before with 513, 1023, 514, 0 and 515). `signoff run signoff/mdac_core.toml` passes DRC and LVS, still catches cap_top_open, and core_loop reads 82.83, 84.09 and 82.58 deg (tt, ss, ff).
+
+What it costs: every terminal of a unit carries about 2.5 times the capacitance of the former unit (35 fF against 14 fF for an off unit at tt_27C_1v20), on the summing nodes and on the OTA output. With the OTA outputs left open and pair A amplifying while pair B tracks, OUTP sees 2.43 pF in the schematic core at tt_27C_1v20, against 1.75 pF with the former cell (plus 0.09 pF of its output wells). In the loop bench on the schematic the 0 V crossings fall from 84.2 to 51.7 MHz in transfer and from 45.2 to 30.8 MHz in amplify at tt_27C_1v20, and from 104.8 to 61.1 MHz and 46.5 to 33.1 MHz at ss_0C_1v08, while the margins hold (dm 79.9, cm 75.5 and booster 63.5 deg at tt_27C_1v20 over 0 and +-0.4 V). On the extracted core at tt_27C_1v20 they fall from 61.1 to 39.5 MHz and from 34.2 to 24.0 MHz, with dm 79.7, cm 76.9 and booster 63.0 deg. Scratch copies split the loss about evenly between the switches on the summing-node side and the rest (67.3 and 63.1 MHz in transfer with only one group enlarged). The residue bench at tt_27C_1v20 on the schematic reads 2.44 mV against 2.00 mV with the former cell on the same deck: the full-scale step slews at 47.8 mV/ns against 63.8 mV/ns between -0.2 and +0.2 V and peaks at 24.6 ns instead of 18.9 ns after closing, and both read 401.8 mV at 90 ns. A smaller unit does not pay: the former 8u/16u unit with its well on VDD keeps the crossings at tt_27C_1v20 (89.4 and 47.5 MHz) but leaves the transfer loop at ss_0C_1v08 with 52.8 deg. The DAC switches conduct only at 0.35 V and 0.75 V, where an 8u/16u unit with its well on VDD reads 464 and 528 ohm at ss_0C_1v08, so a second cell for them would take about 0.09 pF off the output load in the tracking state. The transfer loop at ss_0C_1v08 loses that margin because the summing switches, which sit in the loop at VCMI (mid-rail), get the body effect of a VDD well.
+
+Fix: the cell is the former 8u/16u unit with its well on a port of its own (W). The top-plate, summing and reset switches have W on VCMI: their terminals stay within about 0.15 V of VCMI even after an over-range cycle, they keep the 2.06 kohm of a well on the source side at ss_0C_1v08, and no well hangs on a summing node. Every other switch has W on VDD. The feedback switches, which sit in the loop with terminals anywhere from 0.35 to 0.75 V, are four units (sw4, about 1.2 kohm at 0.55 V at ss_0C_1v08), and the dummy clear is two. In the layout both switch rows end with their VCMI instances on a rail of their own, tied to the A terminal of the top-plate and reset switches, and the VDD rail crosses over them on Metal5 to the side bus. On the extracted core at tt_27C_1v20 the loop bench reads the 0 V crossings at 57.2 MHz (transfer) and 30.9 MHz (amplify), against 39.5 and 24.0 MHz with attempt 1 and 61.1 and 34.2 MHz with the former cell, and the core is 132,300 um2 (150,391 with attempt 1). The OTA fixture carries the same switch loads as the core.
+
+The loop bench also lost operating points at ss_0C_1v08: on the schematic the first one (the booster-break calibration, with every switch off) failed, so every booster margin read 0, and on the extracted core the slot state failed. In both, plates that no closed switch reaches float, and with the wells on VDD only junction leakage sets them (the earlier note on the decision-slot operating point). The same deck with the former extracted core already failed the calibration point at tt_27C_1v20. A scratch copy with 1 Gohm from each plate and top plate to VCMI converged in every state at ss_0C_1v08 on both netlists, with dm 70.39, cm 70.28 and booster 64.51 deg on the schematic (70.39 deg dm without the resistors) and 73.99, 70.95 and 63.86 deg on the extraction.
+
+## Fold node collapsing in a full-scale step (ota, residue, V15)
+
+Symptom: in the clean-clone run of commit 5c35470 the residue error read 1.89, 26.8 and 1.69 mV (tt, ss, ff) on the extracted core and vcmi_step 22.9, 24.2 and 17.1 mV. A residue run of commit 31a8d96 at tt_27C_1v20 on the schematic (`signoff sim signoff/ascycle.toml residue --corner tt_27C_1v20 --schematic`, with the fold nodes and booster outputs saved in a scratch copy) showed FN falling from 1.02 V to 0.381 V in the C2 step and BPN swinging from 0.547 to 0.796 V, with the output 13.4 mV over its final value 25 ns after the pair closed. A scratch deck of the OTA fixture with a -0.4 V to +0.4 V step in the amplify state read FN at 0.227 V and an error of 3.07 mV at 45 ns against the value at 90 ns at ss_0C_1v08.
+
+Cause: the operating point of that OTA (scratch op on the fixture) has a tail of 185 uA and fold sources of 141 uA at tt_27C_1v20, so a fold source carries 0.76 of the tail, and 0.73, 0.80 and 0.71 at ss_0C_1v08, ff_85C_1v32 and ss_85C_1v08_bcs. In the step the input pair steers the whole tail into one fold node, which its source cannot feed, so the node falls until the PMOS cascode turns off and its booster rails.
+
+Attempt 1: the tail cut to 12 units of MB0 (about 125 uA), the input pair at 96u/0.5u, fold sources of 224u and output branches of about 100 uA, with the stack widened for the same saturation voltages and the sinks at L = 2 um for gain. The scratch ac runs on the fixture read a0_fs_db 82.1 dB at tt but the common-mode crossing of the loop bench fell from 25 to 8.4 MHz, because the 300u/2u sinks put about 8 pF on CTRL behind the 150 fF sense capacitors, and the residue bench read sum_cm_error_mv 48.7 mV at tt_27C_1v20.
+
+Attempt 2: sinks back at L = 1 um (150u), which returned the crossing to 26 MHz, but sum_cm still read 46 mV. The sink replica MSR had been scaled with the sink width instead of the sink current density, so SREF no longer matched CTRL and the SC CMFB put the output common mode about 45 mV low (the fixture's DC servo on CTRL hides this, the residue bench does not).
+
+Fix: tail 136.8u/2u (12 x MB0, 127 uA at tt_27C_1v20), input pair 128u/0.35u at a gm/ID of 27 at tt and 30 at ss, fold sources 240u/1u (15 x MB2, 176 uA), PMOS cascodes 192u/0.3u, NMOS cascodes 160u/0.65u, sinks 150u/1u at about 112 uA, MSR 15.2u/1u for the same density, and the booster mirrors (MAM, MAO, MBM, MBO) at L = 2 um for the gain that the larger branch current costs. In the scratch op the fold source carries 1.39, 1.33, 1.45 and 1.28 times the tail at tt_27C_1v20, ss_0C_1v08, ff_85C_1v32 and ss_85C_1v08_bcs, the dc gain at +0.4 V reads 79.6, 80.0, 76.0 and 74.3 dB and the GBW 107, 105, 92 and 104 MHz. In the same fixture step FN falls only to 0.964 V (tt) and 0.861 V (ss), and the error at 45 ns is 0.04 and 0.11 mV. On the extracted core at tt_27C_1v20 (`signoff sim signoff/ascycle.toml residue --corner tt_27C_1v20`) the residue bench reads fold_min_v 0.970 V, booster_swing_mv 57 and booster_rail_mv 434, and the output reads the same at 45 ns and 90 ns. The OTA draws 467 uA against 397 uA in the ota bench at tt_27C_1v20, and its output noise on the extracted core rose from 159.3 to 163.2 uV in transfer and from 218.3 to 226.5 uV in amplify (`... noise --corner tt_27C_1v20`, before on commit 31a8d96).

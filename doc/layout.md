@@ -21,17 +21,22 @@ a centroid. Pair A leaves the array downwards to its switch row below, and pair 
 upwards to its row above. A bus of Metal4 lines on the right joins the two halves, and the OTA stands to the
 right of it, its devices in rows of mirrored halves with a Metal3 channel above each row.
 
-Every switch instance has its own n-well, tied to its terminal A. No well sits on a summing node: the
-summing-node switches have A on the top plate.
+Every switch unit ties its n-well to a rail along its top edge. Each switch row ends with its top-plate,
+summing and reset switches, whose rail is VCMI, tied to the A terminal of the top-plate and reset switches.
+The rail of the rest of the row is VDD, and it crosses over the VCMI part on Metal5 to a VDD line of the side
+bus, which joins the OTA's VDD spine. No well sits on a summing node or on a line that swings.
 
 The lines that must stay quiet are kept apart from the lines that swing. Each top-plate bus runs between two
 grounded shields, and the two top plates of a pair run equally far. In the OTA the inputs lie between supply
-spines, and in the input pair's channel they lie either side of the tail, with a free track after them.
+spines, and in the input pair's channel they lie either side of the tail, with a free track after them. The
+two CMFB sense capacitors stand side by side in the middle of their row, so that CTRL runs alike past both
+outputs: with them at the ends of the row CTRL took 17.5 fF from OUTP and 2.2 fF from OUTN, which moved the
+output common mode by about 18 mV between +0.4 V and -0.4 V of output (19.4 and 10.2 fF now).
 
 ## Extracted netlist
 
-Magic writes every gate finger as a transistor of its own (923 against 147 devices), which made the loop bench
-take minutes. `make extracted` therefore runs `signoff extract` and merges the fingers with
+Magic writes every gate finger as a transistor of its own (2,123 against 147 devices), which made the loop
+bench take minutes. `make extracted` therefore runs `signoff extract` and merges the fingers with
 `layout/merge_fingers.py`: fingers that share gate, bulk, length and diffusion nets become one device with the
 summed width, the finger count as ng, and the summed junction areas and perimeters. Every capacitor is kept.
 Both configurations simulate that netlist (`extracted` in their mdac_core cell), and signoff checks that it
@@ -39,15 +44,16 @@ matches the schematic and holds Magic's capacitance.
 
 | Figure | Value |
 |---|---|
-| Area | 121,540 um2 |
-| Extracted wiring | 4,244 fF |
-| Transistors, Magic's netlist | 923 |
+| Area | 150,391 um2 |
+| Extracted wiring | 5,383 fF |
+| Transistors, Magic's netlist | 2,123 |
 | Transistors, merged | 147 |
 
-Area and wiring are from `signoff run signoff/mdac_core.toml` in the clean-clone run of `.ci/run` on commit
-d27f959, with the PMOS booster capacitors at 15 x 15 um (117,314 um2 and 4,135 fF with 8 x 8 um, on commit
-f78285b), and the device counts from `make extracted` in that run. In the same run the core_loop bench read
-81.96 deg (tt_27C_1v20), 84.56 (ss_0C_1v08) and 80.89 (ff_85C_1v32).
+Area and wiring are from `signoff run signoff/mdac_core.toml` with the switch units of 32u/32u and their
+wells on VDD, and the device counts from `make extracted` before it. In the same run the core_loop bench read
+82.83 deg (tt_27C_1v20), 84.09 (ss_0C_1v08) and 82.58 (ff_85C_1v32). The clean-clone run of commit d27f959,
+with the former 8u/16u units and their wells on terminal A, read 121,540 um2, 4,244 fF, 923 transistors, and
+81.96, 84.56 and 80.89 deg.
 
 On the core_loop bench at tt_27C_1v20, with the first OTA (`signoff sim signoff/mdac_core.toml core_loop --corner tt_27C_1v20`,
 before the output wells were added to the bench) the merged netlist gave 83.91 deg at 38.98 MHz in 1.4 s of
@@ -58,27 +64,9 @@ netlist follows the kit's convention for a multi-finger device, as the schematic
 
 ## Wells
 
-Magic extracts no well capacitance on this kit (its extraction rules list the wells as still to do), so the
-benches that need it add the drawn wells as the kit's diode for an n-well over nBuLay (`ddnwpsub`), which
-Magic draws under every tied well. The wells are measured from the GDS by net.
-
-| Net | Wells | Area | Perimeter | Capacitance at 0.35 / 0.55 / 0.75 V |
-|---|---|---|---|---|
-| OUTP, OUTN (each) | four of 12.8 x 3.195 um, one of 6.4 x 3.195 um | 184.0 um2 | 147.2 um | 95.0 / 89.5 / 85.1 fF |
-| ATP, ATN, BTP, BTN, ASP, BSP (each) | one of 12.8 x 3.195 um | 40.9 um2 | 32.0 um | 20.3 / 19.1 / 18.2 fF |
-| VREFP, VREFN (each) | four of 12.8 x 3.195 um | 163.6 um2 | 128.0 um | |
-| VCMI | eight of 6.4 x 3.195 um | 163.6 um2 | 153.5 um | |
-| VCM | two of 6.4 x 3.195 um | 40.9 um2 | 38.4 um | |
-| VINP, VINN (each) | two of 6.4 x 3.195 um | 40.9 um2 | 38.4 um | |
-
-The core_loop bench carries the output wells as four lines:
-
-    xwellp1 outp 0 ddnwpsub w=12.8u l=3.195u mf=4
-    xwellp2 outp 0 ddnwpsub w=6.4u l=3.195u
-    xwelln1 outn 0 ddnwpsub w=12.8u l=3.195u mf=4
-    xwelln2 outn 0 ddnwpsub w=6.4u l=3.195u
-
-The top-plate wells sit on the summing node of the pair in feedback, through its closed switch.
+Magic extracts no well capacitance on this kit (its extraction rules list the wells as still to do). Every
+switch well sits on VDD, so its capacitance to the substrate loads only the supply, and the benches carry no
+well diodes. The OTA's own wells are on VDD as well.
 
 ## Planted fault
 
