@@ -114,6 +114,8 @@ alter @von[acphase] = 0
 alter @ion[acphase] = 0
 alter @vrefpx[pwl] = [ 0 0.75 50n 0.75 51n 0.55 ]
 alter @vrefnx[pwl] = [ 0 0.35 50n 0.35 51n 0.55 ]
+* KLU, as in the ota bench: the sparse solver stops this step with a time step too small.
+option klu
 tran 0.2n 110n
 let vod = v(outp)-v(outn)
 meas tran vbefore find vod at=49n

@@ -483,6 +483,8 @@ What it costs: every terminal of a unit carries about 2.5 times the capacitance 
 
 Fix: the cell is the former 8u/16u unit with its well on a port of its own (W). The top-plate, summing and reset switches have W on VCMI: their terminals stay within about 0.15 V of VCMI even after an over-range cycle, they keep the 2.06 kohm of a well on the source side at ss_0C_1v08, and no well hangs on a summing node. Every other switch has W on VDD. The feedback switches, which sit in the loop with terminals anywhere from 0.35 to 0.75 V, are four units (sw4, about 1.2 kohm at 0.55 V at ss_0C_1v08), and the dummy clear is two. In the layout both switch rows end with their VCMI instances on a rail of their own, tied to the A terminal of the top-plate and reset switches, and the VDD rail crosses over them on Metal5 to the side bus. On the extracted core at tt_27C_1v20 the loop bench reads the 0 V crossings at 57.2 MHz (transfer) and 30.9 MHz (amplify), against 39.5 and 24.0 MHz with attempt 1 and 61.1 and 34.2 MHz with the former cell, and the core is 132,300 um2 (150,391 with attempt 1). The OTA fixture carries the same switch loads as the core.
 
+With that fix the overload bench also judges the VCMI wells (the highest top plate or summing node over VCMI), and `signoff sim signoff/ascycle.toml overload --corner tt_27C_1v20` on the extracted core read well_forward_v 0.367 V against 0.2 V, with codes 512, 1023, 510, 0 and 516. The instant and the node are not traced yet (the run saves no waveform); a floating top plate kicked by its bottom plates before its top-plate switch closes after a railed cycle would do it. The switch_well row stays in signoff/pending with that figure.
+
 The loop bench also lost operating points at ss_0C_1v08: on the schematic the first one (the booster-break calibration, with every switch off) failed, so every booster margin read 0, and on the extracted core the slot state failed. In both, plates that no closed switch reaches float, and with the wells on VDD only junction leakage sets them (the earlier note on the decision-slot operating point). The same deck with the former extracted core already failed the calibration point at tt_27C_1v20. A scratch copy with 1 Gohm from each plate and top plate to VCMI converged in every state at ss_0C_1v08 on both netlists, with dm 70.39, cm 70.28 and booster 64.51 deg on the schematic (70.39 deg dm without the resistors) and 73.99, 70.95 and 63.86 deg on the extraction.
 
 ## Fold node collapsing in a full-scale step (ota, residue, V15)
@@ -496,3 +498,17 @@ Attempt 1: the tail cut to 12 units of MB0 (about 125 uA), the input pair at 96u
 Attempt 2: sinks back at L = 1 um (150u), which returned the crossing to 26 MHz, but sum_cm still read 46 mV. The sink replica MSR had been scaled with the sink width instead of the sink current density, so SREF no longer matched CTRL and the SC CMFB put the output common mode about 45 mV low (the fixture's DC servo on CTRL hides this, the residue bench does not).
 
 Fix: tail 136.8u/2u (12 x MB0, 127 uA at tt_27C_1v20), input pair 128u/0.35u at a gm/ID of 27 at tt and 30 at ss, fold sources 240u/1u (15 x MB2, 176 uA), PMOS cascodes 192u/0.3u, NMOS cascodes 160u/0.65u, sinks 150u/1u at about 112 uA, MSR 15.2u/1u for the same density, and the booster mirrors (MAM, MAO, MBM, MBO) at L = 2 um for the gain that the larger branch current costs. In the scratch op the fold source carries 1.39, 1.33, 1.45 and 1.28 times the tail at tt_27C_1v20, ss_0C_1v08, ff_85C_1v32 and ss_85C_1v08_bcs, the dc gain at +0.4 V reads 79.6, 80.0, 76.0 and 74.3 dB and the GBW 107, 105, 92 and 104 MHz. In the same fixture step FN falls only to 0.964 V (tt) and 0.861 V (ss), and the error at 45 ns is 0.04 and 0.11 mV. On the extracted core at tt_27C_1v20 (`signoff sim signoff/ascycle.toml residue --corner tt_27C_1v20`) the residue bench reads fold_min_v 0.970 V, booster_swing_mv 57 and booster_rail_mv 434, and the output reads the same at 45 ns and 90 ns. The OTA draws 467 uA against 397 uA in the ota bench at tt_27C_1v20, and its output noise on the extracted core rose from 159.3 to 163.2 uV in transfer and from 218.3 to 226.5 uV in amplify (`... noise --corner tt_27C_1v20`, before on commit 31a8d96).
+
+## Residue error left once the step settles (residue, V15)
+
+Symptom: with the OTA of V15 and the switches of V19, the clean-clone run of commit 7f0348b read residue_error 1.36, 0.76 and 1.38 mV (tt, ss, ff) on the extracted core, against 1.89, 26.8 and 1.69 mV before. At tt_27C_1v20 the output reads the same 45 ns and 90 ns after the pair closes (0.4012 and 0.4012 V for +0.4 V, where the pins ask for 0.3998 V, and -0.4006 V for -0.4 V), so this is no longer settling: it is a static error of about +0.3 mV plus 0.27% of the output.
+
+Cause, as far as traced: the capacitor ratio of pair A reads 0.9992 and 1.0008 (cap_ratio bench, tt_27C_1v20, extracted core), which accounts for none of it, and the finite gain for about 0.1 mV. A run of the residue bench with the CMFB and plate nodes saved (a scratch copy, `signoff sim ... residue --corner tt_27C_1v20` on the core before the sense capacitors moved) showed the output common mode at 0.525 V with the output at -0.4 V and 0.507 V at +0.4 V, against 0.550 V for VCM, while CTRL moved by under 1 mV. CTRL took 17.5 fF from OUTP and 2.2 fF from OUTN in the extraction against about 150 fF of each sense capacitor, so the sensed common mode carried part of the differential output. The summing nodes follow the output common mode through Cf, and their parasitics differ between the two sides (SUMP 95 fF, SUMN 105 fF in the extraction, to VCMI, the references and the tail), so a common-mode shift that changes sign with the output leaves a differential charge. Moving the sense capacitors to the middle of their row (doc/layout.md) took sum_cm from 20.9 to 13.7 mV and the residue error from 1.47 to 1.36 mV at tt_27C_1v20; the rest is not traced to a node yet. The row stays in signoff/pending with these figures.
+
+## Time step too small in the OTA fixture's step (ota, ota_model)
+
+Symptom: once the fixture's summing and top-plate switches had their wells on VCMI, the full-scale step of the ota bench stopped at 15.6 ns with "Timestep too small ... trouble with node en" at tt_27C_1v20, and in the clean-clone run of commit 7f0348b the same step of ota_model stopped at tt_27C_1v20 and ff_85C_1v32, which voided the converter bench and model_mc at those corners. The run was steady up to the stop (VCMI and the outputs within 0.1 mV of their operating point in a copy stopped at 15.5 ns).
+
+Cause: not traced to a device. The same deck with those wells on VDD, or on a copy of VCMI from a behavioural source, still stopped with the sparse solver; with the KLU solver, or with trapezoidal integration, it ran.
+
+Fix: both decks run their transient on KLU (their ac analyses stay on the sparse solver, for the reason in the note on the loop bench). The ota bench then read settle_error_mv 0.107 and slew_ns 11.08 at tt_27C_1v20, and ota_model ran at tt_27C_1v20 and ff_85C_1v32 (`signoff sim signoff/ascycle.toml ota_model --corner C`).
