@@ -18,53 +18,54 @@ within a few microseconds of enable.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit 5c35470 (2026-12-24, empty HOME, 39 minutes on 8
-cores, 271 CPU-minutes), which ended SIGNOFF PASS for the MDAC core's configuration and SIGNOFF OPEN for the
-converter: every row that failed there is listed in `signoff/pending`. Rows marked "extracted" ran with the
-MDAC core (OTA, capacitor array and switches) on its extraction from the drawn layout and the rest of the
-circuit on the schematics; "schematic" rows ran on the schematics alone; "model" rows come from the
-behavioural model (doc/model.md), whose block runs at each corner use the extracted core where their decks
-hold it, with 30 mismatch samples a corner for dnl, sndr and inl_stretch. The worst value of each corner is
-given.
+Figures from the clean-clone run of `.ci/run` on commit bb2f98f (2026-12-24, empty HOME, 57 minutes on 8
+cores, 407 CPU-minutes), which ended SIGNOFF PASS for the MDAC core's configuration and SIGNOFF OPEN for the
+converter: every row that failed there is listed in `signoff/pending` with its reason. The converter rows,
+wakeup, residue, loop, standby, power, overload and the model's block runs simulate the MDAC core (OTA,
+capacitor array and switches) from its extraction and the rest from the schematics; ota, phasegen and startup
+run on the schematics; dnl, sndr and inl_stretch come from the behavioural model (doc/model.md), 30 mismatch
+samples a corner. The worst value of each corner is given.
 
-| Row | Limit | tt_27C_1v20 | ss_0C_1v08 | ff_85C_1v32 | Source | Status |
-|---|---|---|---|---|---|---|
-| dc_codes_typical, dc_codes: code error after endpoint fit | at most 2 LSB | 0.533 | 1.000 | 0.669 | extracted | met |
-| wakeup | at most 5 us | 2.731 | 3.031 | 2.631 | extracted | met |
-| wakeup_stretch | at most 1.5 us | 2.731 | 3.031 | 2.631 | extracted | missed (stretch row; wake count of 10) |
-| vcmi_settle | at most 1 mV | 0.025 | 0.094 | 0.018 | extracted | met |
-| overload_recovery | at most 2 LSB | 2 | 3 | 2 | extracted | missed at ss, pending |
-| residue_error | at most 0.6 mV | 1.89 | 26.8 | 1.69 | extracted | missed, pending |
-| vcmi_step | at most 5 mV | 22.9 | 24.2 | 17.1 | extracted | missed, pending |
-| sum_cm | at most 30 mV | 21.2 | 28.4 | 26.7 | extracted | met |
-| ota_phase_margin | at least 60 deg | 80.6 | 74.7 | 79.3 | extracted | met |
-| cm_phase_margin | at least 60 deg | 76.1 | 71.5 | 79.1 | extracted | met |
-| booster_phase_margin | at least 60 deg | 63.3 | 64.3 | 64.8 | extracted | met |
-| ota_gain_fs: DC gain at +/-0.4 V output | at least 74 dB | 81.8 | 82.3 | 78.0 | schematic (OTA alone) | met |
-| standby_current | at most 1 uA | 0.125 | 0.158 | 0.515 | extracted | met |
-| power (typical only) | at most 1.2 mW | 0.603 | | | extracted | met |
-| bias_startup | at most 1 us | 0.208 | 0.312 | 0.178 | schematic | met |
-| phasegen_slot | at least 4 ns | 6.28 | 9.07 | 5.36 | schematic | met |
-| phasegen_gap | at least 1 ns | 1.37 | 1.93 | 1.13 | schematic | met |
-| model_agreement: model against transistor codes | at most 1 LSB | 1 | 1 | 1 | model and extracted | met |
-| dnl | at most 0.95 LSB | 0.328 | 0.382 | 0.485 | model | met |
-| sndr | at least 56 dB | 57.21 | 57.35 | 56.10 | model | met |
-| inl_stretch | at most 1 LSB | 0.373 | 0.335 | 0.491 | model | met (stretch row) |
-| logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | RTL | met |
-| flow_routing, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 3.517, 0.124 | | | stock OpenROAD flow | met |
-| ota_phase_margin of the core alone (core_loop, mdac_core configuration) | at least 60 deg | 82.0 | 84.6 | 80.9 | extracted | met |
+| Row | Limit | tt_27C_1v20 | ss_0C_1v08 | ff_85C_1v32 | Status |
+|---|---|---|---|---|---|
+| dc_codes_typical | at most 2 LSB | 0.6 |  |  | met |
+| dc_codes | at most 2 LSB |  |  |  | no value |
+| wakeup | at most 5 us | 2.731 | 3.031 | 2.631 | met |
+| residue_error | at most 0.6 mV | 1.364 | 0.7608 | 1.378 | missed at tt_27C_1v20, ss_0C_1v08, ff_85C_1v32 |
+| ota_phase_margin | at least 60 deg | 84.86 | 77.76 | 84.05 | met |
+| standby_current | at most 1 uA | 0.09651 | 0.144 | 0.5209 | met |
+| power | at most 1.2 mW | 0.6901 |  |  | met |
+| dnl | at most 0.95 LSB | 0.351 | 0.4213 | 0.3505 | met |
+| sndr | at least 56 dB | 57.19 | 57.17 | 56.15 | met |
+| wakeup_stretch | at most 1.5 us | 2.731 | 3.031 | 2.631 | missed at tt_27C_1v20, ss_0C_1v08, ff_85C_1v32 (stretch) |
+| inl_stretch | at most 1 LSB | 0.3138 | 0.3737 | 0.3073 | met (stretch) |
+| cm_phase_margin | at least 60 deg | 77.3 | 75.25 | 83.34 | met |
+| bias_startup | at most 1 us | 0.1893 | 0.2998 | 0.1463 | met |
+| model_agreement | at most 1 LSB |  |  |  | no value |
+| logic_bench | at most 0 | 0 |  |  | met |
+| logic_reset | at most 0 | 0 |  |  | met |
+| flow_routing | at most 0 | 0 |  |  | met |
+| flow_setup | at least 0 ns | 3.517 |  |  | met |
+| flow_hold | at least 0 ns | 0.1241 |  |  | met |
+| overload_recovery | at most 2 LSB | 4 | 2 | 13 | missed at tt_27C_1v20, ff_85C_1v32 |
+| switch_well | at most 0.2 V | 0.3663 | 0.3366 | 0.4265 | missed at tt_27C_1v20, ss_0C_1v08, ff_85C_1v32 |
+| phasegen_slot | at least 4 ns | 6.279 | 9.07 | 5.357 | met |
+| phasegen_gap | at least 1 ns | 1.367 | 1.932 | 1.133 | met |
+| ota_gain_fs | at least 74 dB | 79.59 | 79.98 | 76.08 | met |
+| vcmi_step | at most 5 mV | 14.94 | 19.13 | 11.64 | missed at tt_27C_1v20, ss_0C_1v08, ff_85C_1v32 |
+| sum_cm | at most 30 mV | 13.7 | 11.44 | 14.38 | met |
+| vcmi_settle | at most 1 mV | 0.0023 | 0.0727 | 0.0274 | met |
+| booster_phase_margin | at least 60 deg | 62.78 | 63.42 | 64.76 | met |
 
-The planted faults were caught in that run: the bias start-up injector left open (bias_startup row), a
-dropped weight of D9 in the correction adder (logic bench), a Cs unit of pair A drawn to the Cf bus (the
-model check, `make model-check`, read a DNL of 5.05 LSB), and, in the core's configuration, the layout fault
-cap_top_open (one capacitor unit's top plate left unconnected), which LVS caught. The MDAC core passes DRC
-and LVS in sign-off; its drawn area is 121,540 um2 (doc/layout.md). The SNDR at ff_85C_1v32 has 0.10 dB of
-margin; the transfer cycle, which the noise budget drops (doc/design_review.rst), is still in the circuit. At
-the crossings of the specification's ranges, residue_error, vcmi_step, sum_cm, phasegen_gap and
-booster_phase_margin each miss at one or more crossings; these are listed in doc/benches.md, from runs made
-before the longer RST of commit 3e8121e. The CI's CPU time, 271 CPU-minutes against a budget of 180, is broken
-down there too, and is not met. A last clean-clone run of commit bf6d95a (documents and the power deck's
-time-out since) ended the same way with the same figures, in 293 CPU-minutes and 42 minutes.
+The MDAC core's own configuration passed DRC and LVS; its area is 132,303 um2 (doc/layout.md), and its core_loop
+bench read the margins given there. The planted faults were caught in that run: the bias start-up injector
+left open (bias_startup), a dropped weight of D9 in the correction adder (logic bench), a Cs unit of pair A
+drawn to the Cf bus (`make model-check`) and, in the core's configuration, one capacitor unit's top plate left
+unconnected (LVS). The converter deck stops at ss_0C_1v08 with "Timestep too small" (doc/failures.md), so
+dc_codes and model_agreement have no figure there (the table leaves the row blank); at tt_27C_1v20 and
+ff_85C_1v32 the code error read 0.600 and 0.800 LSB and the model agreed within 1 LSB at both. The CI's CPU time is over its budget of 180 CPU-minutes
+(doc/benches.md). Crossings of the specification's ranges were not rerun on this design; the listed misses in
+doc/benches.md are from the earlier design.
 
 ## Ports
 

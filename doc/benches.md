@@ -75,55 +75,41 @@ not recorded). At ss_0C_1v08 and ff_85C_1v32 one code of the 16 moved by 1 LSB (
 
 ## CPU time
 
-From the clean-clone run of `.ci/run` on commit 5c35470 (2026-12-24, empty HOME, 8 cores, `make test` with 8
+From the clean-clone run of `.ci/run` on commit bb2f98f (2026-12-24, empty HOME, 8 cores, `make test` with 8
 jobs), which ended SIGNOFF PASS for mdac_core and SIGNOFF OPEN for ascycle. The script's own line read "CI CPU
-time: 16140.934 s user, 96.802 s system, 2358.313 s wall": 271 CPU-minutes in all, in 39 minutes. The time of
-each run below is its wall time, read from the file times of its run folder (deck written to last file
-written); every run is one ngspice thread or one Python process at a time, and the machine ran eight of them
-at once with nothing else, so it stands for the run's CPU time. The runs of the planted faults are left out
-(51 s of wall time for the three of the converter's configuration). The earlier clean-clone runs took 232
-CPU-minutes (commit 48e9fb4, before the model and the flow) and 245 (commit 0ae949e, in which 8 of the 90
-model_mc samples stopped early). A last clean-clone run, of commit bf6d95a (documents, pending reasons and the
-power deck's time-out since 5c35470), printed the same value for every row and read "CI CPU time: 17481.510 s
-user, 104.438 s system, 2497.957 s wall", 293 CPU-minutes in 42 minutes; its runs were not timed one by one.
+time: 24291.442 s user, 103.075 s system, 3394.798 s wall": 407 CPU-minutes in all, in 57 minutes. The time of
+each run below is its wall time, read from the file times of its run folder; every run is one ngspice thread
+or one Python process, and the machine ran eight of them at once, so it stands for the run's CPU time. The
+converter run at ss_0C_1v08 stopped at 15.81 us of its 18.6 us. The earlier clean-clone run of commit 5c35470,
+with the former OTA and switches, took 271 CPU-minutes; the overload deck now saves every switch terminal
+and costs about 20 minutes a corner against 12, and the converter, wakeup and power decks are about a
+quarter slower with the new OTA.
 
-| Bench | tt_27C_1v20 (s) | ss_0C_1v08 (s) | ff_85C_1v32 (s) | Minutes in all | Time-out (minutes) |
-|---|---|---|---|---|---|
-| converter (with the model's block runs) | 1802 | 1789 | 1714 | 88.4 | 120 |
-| wakeup | 837 | 843 | 849 | 42.1 | 60 |
-| model_mc (30 samples a corner, about 24 s each) | | | | 36.2 | 5 a sample |
-| overload | 693 | 689 | 714 | 34.9 | 60 |
-| phasegen | 444 | 436 | 456 | 22.3 | 30 |
-| power | 1236 | | | 20.6 | 60 (30 in that run) |
-| residue | 201 | 186 | 206 | 9.9 | 30 |
-| standby | 171 | 154 | 157 | 8.0 | 30 |
-| loop | 42 | 59 | 43 | 2.4 | 30 |
-| ota | 37 | 35 | 34 | 1.8 | 30 |
-| flow | 66 | | | 1.1 | 10 |
-| logic | 12 | | | 0.2 | 30 |
-| startup | 4 | 5 | 4 | 0.2 | 30 |
-| all runs of the converter's configuration | | | | 268.2 | |
+| Bench | tt_27C_1v20 (s) | ss_0C_1v08 (s) | ff_85C_1v32 (s) | Minutes in all |
+|---|---|---|---|---|
+| converter (with the model's block runs) | 2735 | 2275 | 2612 | 127.0 |
+| overload | 1204 | 1243 | 1177 | 60.4 |
+| model_mc (30 samples a corner) | | | | 55.1 |
+| wakeup | 1103 | 1076 | 1091 | 54.5 |
+| phasegen | 724 | 698 | 636 | 34.3 |
+| power | 1899 | | | 31.7 |
+| residue | 264 | 281 | 239 | 13.1 |
+| standby | 195 | 200 | 231 | 10.4 |
+| loop | 190 | 196 | 167 | 9.2 |
+| ota | 117 | 118 | 110 | 5.8 |
+| flow | 95 | | | 1.6 |
+| startup | 7 | 7 | 6 | 0.3 |
+| logic | 16 | | | 0.3 |
+| all runs of the converter's configuration | | | | 403.7 |
+
+The budget of 180 CPU-minutes is missed by more than half. The plan folds the wake-up and over-range
+sequences into the converter run and shortens the others, which this build does not do yet.
 
 A bench with no `minutes` key has signoff's default of 10 minutes tripled by the configuration's patience, 30
 minutes. The power deck took 21 minutes against its 30 there, under twice its run time, so its time-out is
 now 60 minutes (set after that run). The model's block runs in the converter bench take about 15 s of CPU at one corner, and the
 model itself well under a second.
 
-Against the budget of 180 CPU-minutes, by its lines:
-
-| Runs | Budget (CPU-minutes) | This run |
-|---|---|---|
-| converter with the model's block runs, wakeup and overload, 3 corners | 120 | 165.4 |
-| power at tt | 10 | 20.6 |
-| standby, residue, loop, startup, phasegen and ota, 3 corners | 30 | 44.6 |
-| model_mc, 90 samples | 10 | 36.2 |
-| mdac_core, flow, logic, planted faults, build | 10 | about 5 |
-| whole CI | 180 | 271 |
-
-The budget is missed by half. The whole-circuit decks still start three times from rest at each corner
-(converter, wakeup and overload), the power and phasegen decks run the logic as kit gates, and a model_mc
-sample runs all five block decks; the plan folds the wake-up and over-range sequences into the converter run
-and shortens the others, which this run does not yet do.
 
 ## Mismatch
 

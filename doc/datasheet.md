@@ -66,65 +66,68 @@ burst.
 
 ## Performance
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 5c35470 (2026-12-24), and each
+Every figure below comes from the clean-clone run of `.ci/run` on commit bb2f98f (2026-12-24), and each
 row gives the worst value at each corner, over the 30 mismatch samples a corner for the model rows. The
 corners are typical (tt, 1.20 V, 27 C), slow and cold (ss, 1.08 V, 0 C, wcs passives) and fast and hot (ff,
 1.32 V, 85 C, bcs passives).
 
 | Row | Limit | tt_27C_1v20 | ss_0C_1v08 | ff_85C_1v32 | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Code error of 16 DC inputs after an endpoint fit | at most 2 LSB | 0.533 | 1.000 | 0.669 | 1.0 LSB | extracted | met |
+| Code error of 16 DC inputs after an endpoint fit | at most 2 LSB | 0.600 | stopped | 0.800 | 1.2 LSB | extracted | met at tt and ff, no ss figure |
 | Wake-up, EN to the first code within 2 LSB of its settled value | at most 5 us | 2.731 | 3.031 | 2.631 | 1.97 us | extracted | met |
 | Wake-up, stretch | at most 1.5 us | 2.731 | 3.031 | 2.631 | | extracted | missed, stretch row |
-| Residue error 45 ns into amplify after a full-scale step | at most 0.6 mV | 1.89 | 26.8 | 1.69 | | extracted | missed |
-| OTA phase margin, amplify, loaded by the comparators | at least 60 deg | 80.6 | 74.7 | 79.3 | 14.7 deg | extracted | met |
-| Common-mode loop phase margin | at least 60 deg | 76.1 | 71.5 | 79.1 | 11.5 deg | extracted | met |
-| Booster loop phase margin, worst of four | at least 60 deg | 63.3 | 64.3 | 64.8 | 3.3 deg | extracted | met |
-| OTA DC gain at +/-0.4 V output | at least 74 dB | 81.8 | 82.3 | 78.0 | 4.0 dB | schematic | met |
-| Supply current with EN low, CLK running | at most 1 uA | 0.125 | 0.158 | 0.515 | 0.485 uA | extracted | met |
-| Power while converting at 1 MS/s | at most 1.2 mW | 0.603 | | | 0.597 mW | extracted | met |
-| Bias start-up to 1% | at most 1 us | 0.208 | 0.312 | 0.178 | 0.69 us | schematic | met |
-| 0 V code after a +/-0.45 V input | at most 2 LSB | 2 | 3 | 2 | | extracted | missed at ss |
-| VCMI movement within a cycle | at most 5 mV | 22.9 | 24.2 | 17.1 | | extracted | missed |
-| Summing-node common mode against design | at most 30 mV | 21.2 | 28.4 | 26.7 | 1.6 mV | extracted | met |
-| VCMI at the first sampling edge against its final value | at most 1 mV | 0.025 | 0.094 | 0.018 | 0.91 mV | extracted | met |
+| Residue error 45 ns into amplify after a full-scale step | at most 0.6 mV | 1.36 | 0.76 | 1.38 | | extracted | missed |
+| OTA phase margin, every state at 0 and +/-0.4 V output | at least 60 deg | 84.9 | 77.8 | 84.0 | 17.8 deg | extracted | met |
+| Common-mode loop phase margin | at least 60 deg | 77.3 | 75.2 | 83.3 | 15.2 deg | extracted | met |
+| Booster loop phase margin, worst of four | at least 60 deg | 62.8 | 63.4 | 64.8 | 2.8 deg | extracted | met |
+| OTA DC gain at +/-0.4 V output | at least 74 dB | 79.6 | 80.0 | 76.1 | 2.1 dB | schematic | met |
+| Supply current with EN low, CLK running | at most 1 uA | 0.097 | 0.144 | 0.521 | 0.479 uA | extracted | met |
+| Power while converting at 1 MS/s | at most 1.2 mW | 0.690 | | | 0.510 mW | extracted | met |
+| Bias start-up to 1% | at most 1 us | 0.189 | 0.300 | 0.146 | 0.70 us | schematic | met |
+| 0 V code after a +/-0.45 V input | at most 2 LSB | 4 | 2 | 13 | | extracted | missed at tt and ff |
+| Switch well forward bias over the over-range run | at most 0.2 V | 0.366 | 0.337 | 0.426 | | extracted | missed |
+| VCMI movement within a cycle | at most 5 mV | 14.9 | 19.1 | 11.6 | | extracted | missed |
+| Summing-node common mode against design | at most 30 mV | 13.7 | 11.4 | 14.4 | 15.6 mV | extracted | met |
+| VCMI at the first sampling edge against its final value | at most 1 mV | 0.002 | 0.073 | 0.027 | 0.93 mV | extracted | met |
 | Decision slot | at least 4 ns | 6.28 | 9.07 | 5.36 | 1.36 ns | schematic | met |
 | Smallest non-overlap gap | at least 1 ns | 1.37 | 1.93 | 1.13 | 0.13 ns | schematic | met |
-| Model against transistors, 16 DC codes | at most 1 LSB | 1 | 1 | 1 | 0 LSB | model and extracted | met |
-| DNL with mismatch | at most 0.95 LSB | 0.328 | 0.382 | 0.485 | 0.47 LSB | model | met |
-| SNDR, -1 dBFS sine near Nyquist, 4096-point FFT, with mismatch | at least 56 dB | 57.21 | 57.35 | 56.10 | 0.10 dB | model | met |
-| INL with mismatch, stretch | at most 1 LSB | 0.373 | 0.335 | 0.491 | 0.51 LSB | model | met, stretch row |
+| Model against transistors, 16 DC codes | at most 1 LSB | 1 | stopped | 1 | 0 LSB | model and extracted | met at tt and ff, no ss figure |
+| DNL with mismatch | at most 0.95 LSB | 0.351 | 0.421 | 0.351 | 0.53 LSB | model | met |
+| SNDR, -1 dBFS sine near Nyquist, 4096-point FFT, with mismatch | at least 56 dB | 57.19 | 57.17 | 56.15 | 0.15 dB | model | met |
+| INL with mismatch, stretch | at most 1 LSB | 0.314 | 0.374 | 0.307 | 0.63 LSB | model | met, stretch row |
 | Logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | | RTL | met |
 | Routing violations, setup and hold slack at the flow's slow and fast corners with a 5% derate | 0, at least 0 ns, at least 0 ns | 0, 3.517, 0.124 | | | 0.124 ns | flow | met |
-| OTA phase margin of the drawn core alone | at least 60 deg | 82.0 | 84.6 | 80.9 | 20.9 deg | extracted | met |
+| OTA phase margin of the drawn core alone | at least 60 deg | 86.0 | 88.6 | 85.2 | 25.2 deg | extracted | met |
 
 Source says what each row ran on. "Extracted" rows simulate the MDAC core (OTA, capacitor array and
 switches) from its drawn layout and the rest of the circuit from the schematics; "schematic" rows run on the
 schematics alone; "model" rows come from the behavioural model (doc/model.md) with parameters from block
 simulations at the same corner, 30 mismatch samples a corner; "RTL" and "flow" rows come from the logic.
 
-The missed rows are open in `signoff/pending` with their reasons. The residue error, the VCMI step and the
-over-range recovery at ss come from one cause, an OTA whose tail carries more current than a fold source, so
-a full-scale step starves one fold node (doc/failures.md); the OTA is to be redesigned for it. The wake-up
-stretch of 1.5 us needs a wake count of 2 or less. The SNDR's small margin at ff_85C_1v32 is set by the
-noise of the transfer cycle, which the noise budget drops (doc/design_review.rst) and which the circuit still
-has. The model agrees with the transistors within 1 LSB; its codes run one LSB below theirs for most inputs,
-because the transistors have an offset of +0.78 LSB at tt and ff (+0.28 at ss) from the switches, which the
-model's block runs do not see.
+The missed rows are open in `signoff/pending` with their reasons. The OTA's fold sources now carry 1.3 to
+1.45 times its tail, so a full-scale step no longer starves a fold node, and the residue settles by 45 ns at
+every corner (26.8 mV at ss_0C_1v08 before). What is left of the residue error is static, about +0.3 mV plus
+0.27% of the output, and the VCMI step follows the output common mode of each phase (doc/failures.md). The
+switch wells of the top-plate, summing and reset switches sit on VCMI, and an over-range cycle lifts one of
+those nodes 0.34 to 0.43 V above it, which we take to cost the over-range recovery at ff_85C_1v32. At
+ss_0C_1v08 the converter deck stops with "Timestep too small" before its last inputs, so that corner has no
+code figure. The wake-up stretch of 1.5 us needs a wake count of 2 or less. The SNDR's small margin at
+ff_85C_1v32 is set by the noise of the transfer cycle, which the noise budget drops (doc/design_review.rst)
+and which the circuit still has.
 
 ## Power and energy
 
-At the typical corner the IP draws 0.603 mW while converting at 1 MS/s (power bench, the logic as kit
-gates), so a conversion costs 0.60 nJ. In standby with CLK running it draws 0.125 uA at tt and 0.515 uA at ff,
-85 C (0.15 and 0.68 uW). In the calorimeter's cycle of 2 ms on in 200 ms, one converter that digitises 640
-samples in a burst is busy for about 0.65 ms including its wake-up, which is 0.39 uJ a burst, and in standby
-for the rest, about 0.03 uJ at tt, so it averages about 2 uW, under 0.02 uW for each of the 128 channels that
+At the typical corner the IP draws 0.690 mW while converting at 1 MS/s (power bench, the logic as kit
+gates), so a conversion costs 0.69 nJ. In standby with CLK running it draws 0.097 uA at tt and 0.521 uA at ff,
+85 C (0.12 and 0.69 uW). In the calorimeter's cycle of 2 ms on in 200 ms, one converter that digitises 640
+samples in a burst is busy for about 0.65 ms including its wake-up, which is 0.45 uJ a burst, and in standby
+for the rest, about 0.02 uJ at tt, so it averages about 2.4 uW, under 0.02 uW for each of the 128 channels that
 it serves against their budget of 25 uW.
 
 ## Offsets and gain
 
-The converter is not trimmed. The transistor converter at the three corners without mismatch reads an offset of +0.78, +0.28 and
-+0.78 LSB (tt, ss, ff) and a gain error of -0.014%, +0.091% and -0.012% from the endpoint fit of its 16 codes.
+The converter is not trimmed. The transistor converter without mismatch reads an offset of +0.28 LSB at tt and
+at ff and a gain error of +0.091% at both from the endpoint fit of its 16 codes (the ss run stopped, see above).
 With mismatch the OTA's input offset dominates: over the 30 samples of the model at each corner the code offset
 has a standard deviation of 6.5 LSB at tt (6.8 at ss, 9.4 at ff) and spans -9.7 to +15.4 LSB at tt and -13.8
 to +21.5 LSB at ff, about 3 times the OTA offset referred to the input, since every cycle adds it. The model's
@@ -134,7 +137,7 @@ that needs absolute accuracy must calibrate the offset.
 
 ## Area
 
-The drawn MDAC core (OTA, capacitor array and switches) covers 121,540 um2 (doc/layout.md). The logic,
+The drawn MDAC core (OTA, capacitor array and switches) covers 132,303 um2 (doc/layout.md). The logic,
 placed and routed by the stock OpenROAD flow (`make flow`), has 211 instances after clock-tree synthesis.
 Only the MDAC core is drawn; the other blocks are simulated from their schematics.
 

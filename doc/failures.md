@@ -483,7 +483,7 @@ What it costs: every terminal of a unit carries about 2.5 times the capacitance 
 
 Fix: the cell is the former 8u/16u unit with its well on a port of its own (W). The top-plate, summing and reset switches have W on VCMI: their terminals stay within about 0.15 V of VCMI even after an over-range cycle, they keep the 2.06 kohm of a well on the source side at ss_0C_1v08, and no well hangs on a summing node. Every other switch has W on VDD. The feedback switches, which sit in the loop with terminals anywhere from 0.35 to 0.75 V, are four units (sw4, about 1.2 kohm at 0.55 V at ss_0C_1v08), and the dummy clear is two. In the layout both switch rows end with their VCMI instances on a rail of their own, tied to the A terminal of the top-plate and reset switches, and the VDD rail crosses over them on Metal5 to the side bus. On the extracted core at tt_27C_1v20 the loop bench reads the 0 V crossings at 57.2 MHz (transfer) and 30.9 MHz (amplify), against 39.5 and 24.0 MHz with attempt 1 and 61.1 and 34.2 MHz with the former cell, and the core is 132,300 um2 (150,391 with attempt 1). The OTA fixture carries the same switch loads as the core.
 
-With that fix the overload bench also judges the VCMI wells (the highest top plate or summing node over VCMI), and `signoff sim signoff/ascycle.toml overload --corner tt_27C_1v20` on the extracted core read well_forward_v 0.367 V against 0.2 V, with codes 512, 1023, 510, 0 and 516. The instant and the node are not traced yet (the run saves no waveform); a floating top plate kicked by its bottom plates before its top-plate switch closes after a railed cycle would do it. The switch_well row stays in signoff/pending with that figure.
+With that fix the overload bench also judges the VCMI wells (the highest top plate or summing node over VCMI), and `signoff sim signoff/ascycle.toml overload --corner tt_27C_1v20` on the extracted core read well_forward_v 0.367 V against 0.2 V, with codes 512, 1023, 510, 0 and 516. The instant and the node are not traced yet (the run saves no waveform); a floating top plate kicked by its bottom plates before its top-plate switch closes after a railed cycle would do it. The switch_well row stays in signoff/pending with that figure. In the clean-clone run of commit 7f0348b it read 0.366, 0.337 and 0.426 V (tt, ss, ff), and overload_recovery read 4, 2 and 13 LSB, the 0 V codes after the over-range inputs being 510 and 516 at tt_27C_1v20 and 499 and 525 at ff_85C_1v32, against 512 first. The error grows with temperature as the forward bias does, and it has the sign of charge lost from the high side, so we take those junctions as its likely cause; this is not shown in a waveform yet. The next step is to trace the node, and then either the VDD well for these switches too, with more units for their on-resistance at VCMI, or a top-plate switch that closes before the plates are driven.
 
 The loop bench also lost operating points at ss_0C_1v08: on the schematic the first one (the booster-break calibration, with every switch off) failed, so every booster margin read 0, and on the extracted core the slot state failed. In both, plates that no closed switch reaches float, and with the wells on VDD only junction leakage sets them (the earlier note on the decision-slot operating point). The same deck with the former extracted core already failed the calibration point at tt_27C_1v20. A scratch copy with 1 Gohm from each plate and top plate to VCMI converged in every state at ss_0C_1v08 on both netlists, with dm 70.39, cm 70.28 and booster 64.51 deg on the schematic (70.39 deg dm without the resistors) and 73.99, 70.95 and 63.86 deg on the extraction.
 

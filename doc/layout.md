@@ -44,15 +44,15 @@ matches the schematic and holds Magic's capacitance.
 
 | Figure | Value |
 |---|---|
-| Area | 150,391 um2 |
-| Extracted wiring | 5,383 fF |
-| Transistors, Magic's netlist | 2,123 |
+| Area | 132,303 um2 |
+| Extracted wiring | 4,730 fF |
+| Transistors, Magic's netlist | 1,129 |
 | Transistors, merged | 147 |
 
-Area and wiring are from `signoff run signoff/mdac_core.toml` with the switch units of 32u/32u and their
-wells on VDD, and the device counts from `make extracted` before it. In the same run the core_loop bench read
-82.83 deg (tt_27C_1v20), 84.09 (ss_0C_1v08) and 82.58 (ff_85C_1v32). The clean-clone run of commit d27f959,
-with the former 8u/16u units and their wells on terminal A, read 121,540 um2, 4,244 fF, 923 transistors, and
+Area and wiring are from `signoff run signoff/mdac_core.toml` in the clean-clone run of `.ci/run` on commit
+7f0348b, and the device counts from `make extracted` in that run. In the same run the core_loop bench read
+86.02 deg (tt_27C_1v20), 88.59 (ss_0C_1v08) and 85.17 (ff_85C_1v32). The clean-clone run of commit d27f959,
+with the former OTA and the switch wells on terminal A, read 121,540 um2, 4,244 fF, 923 transistors, and
 81.96, 84.56 and 80.89 deg.
 
 On the core_loop bench at tt_27C_1v20, with the first OTA (`signoff sim signoff/mdac_core.toml core_loop --corner tt_27C_1v20`,
@@ -65,8 +65,8 @@ netlist follows the kit's convention for a multi-finger device, as the schematic
 ## Wells
 
 Magic extracts no well capacitance on this kit (its extraction rules list the wells as still to do). Every
-switch well sits on VDD, so its capacitance to the substrate loads only the supply, and the benches carry no
-well diodes. The OTA's own wells are on VDD as well.
+switch well sits on VDD or VCMI, so its capacitance to the substrate loads only the supply or the VCMI
+buffer, and the benches carry no well diodes. The OTA's own wells are on VDD.
 
 ## Planted fault
 
