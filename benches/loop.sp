@@ -88,8 +88,8 @@ lsump dcn xcore.sump 1e9
 bcm srv 0 v=max(0.05,min(1.0,v(iota)+20*((v(outp)+v(outn))/2-v(vcm))))
 lcm srv xcore.xota.ctrl 1e9
 
-* Plates that no closed switch reaches float in some states, and with every switch well on VDD only
-* junction leakage sets them, which the operating point does not always find. 1 Gohm to VCMI holds them.
+* Plates that no closed switch reaches float in some states, where only junction leakage sets them,
+* which the operating point does not always find. 1 Gohm to VCMI holds them.
 rholdatp xcore.atp vcmi 1g
 rholdatn xcore.atn vcmi 1g
 rholdasp xcore.asp vcmi 1g

@@ -796,8 +796,8 @@ foreach net $side_nets i [lsearch -all $side_nets *] {
                 via 4 $x $y
             } else {
                 rect m1 [expr {$x_end($side) - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+                stack 1 3 $x $y
             }
-            stack 1 3 $x $y
         }
         vline m4 $x $ya $yb
         via 3 $x $ya

@@ -2,7 +2,8 @@
 
 * two and four switch units in parallel
 * W is the PMOS well: VDD for the switches whose terminals swing with the signal, VCMI for the
-* top-plate, summing and reset switches, whose terminals stay within about 0.15 V of VCMI.
+* top-plate, summing and reset switches, whose terminals stay near VCMI in normal operation. An over-range
+* cycle still lifts one of them up to 0.43 V over VCMI (switch_well row, pending).
 .subckt sw2 A B ON ONB W VSS
 x1 A B ON ONB W VSS switches
 x2 A B ON ONB W VSS switches

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {MP 16u/0.13u in 8 fingers, well on W: VDD where a terminal swings with the signal, VCMI where both stay near VCMI.} -60 -260 0 0 0.25 0.25 {}
-T {Either way no terminal rises more than about 0.15 V over the well, and no well hangs on a summing node.} -60 -235 0 0 0.25 0.25 {}
+T {No well hangs on a summing node. An over-range cycle still lifts a VCMI-well terminal up to 0.43 V over it.} -60 -235 0 0 0.25 0.25 {}
 T {MN 8u/0.13u in 4 fingers: 2.06 kohm at worst (0.55 V) at ss, 1.08 V, 0 C with W on VCMI, 4.9 kohm with W on VDD,} -60 120 0 0 0.25 0.25 {}
 T {so the swinging positions use more units in parallel (the core's sw2 and sw4).} -60 145 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN
