@@ -81,8 +81,9 @@ doc/benches.md are from the earlier design.
 | VALID | output | logic | one cycle high with each new code |
 | TRACK | output | logic | high while the input is tracked: the last wake cycle and C9 |
 
-The nth VALID after EN carries the code of the input sampled at the end of the nth TRACK pulse. A
-conversion takes ten cycles, and CODE with VALID appears in the second cycle of the next conversion.
+The nth VALID after EN carries the code of the input sampled at the end of the nth TRACK pulse (after a
+corrupted sequencer state, one VALID carries no sample, see the logic's README). A conversion takes ten
+cycles, and CODE with VALID appears in the second cycle of the next conversion.
 
 ## Blocks
 

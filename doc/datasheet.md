@@ -45,17 +45,19 @@ CODE     ==== code n-1 =============================================X code n ==
 
 CODE and VALID change just after the rising edge that ends C0 of the next conversion, so code n appears 11
 cycles (1.1 us) after its sampling edge and stays for ten cycles, with VALID high for the first of them. The
-nth VALID after EN rises carries the code of the input sampled at the end of the nth TRACK pulse.
+nth VALID after EN rises carries the code of the input sampled at the end of the nth TRACK pulse (after a
+corrupted sequencer state, one VALID carries no sample, see the logic's README).
 
 ### Enable and wake-up
 
-EN reaches the logic through a synchroniser, and a power-on reset holds the logic while VDD ramps. After EN
-rises the stage is held for a wake count of ten cycles, in which the bias, the OTA with its common-mode
-feedback and the reference ladder settle and pair A tracks the input in the last cycle; the first conversion
-follows. The first code comes 2.6 to 3.0 us after EN, and it is already within 2 LSB of the settled
-code at every corner (row wakeup). Note that the benches raise EN 0.3 us into a run that starts from rest, and
-the power-on reset releases the logic only 0.66 to 1.09 us into it, so the wake count there starts late; the
-wake-up from a supply that has stayed up is not measured yet.
+EN reaches the logic through a synchroniser. A power-on reset holds the logic through a fast supply ramp (1 us
+in the startup bench), but on a slow ramp it releases the logic before VDD is up, so EN must stay low until
+VDD has settled. After EN rises the stage is held for a wake count of ten cycles, in which the bias, the OTA
+with its common-mode feedback and the reference ladder settle and pair A tracks the input in the last cycle;
+the first conversion follows. The first code comes 2.6 to 3.0 us after EN, and it is already within 2 LSB of
+the settled code at every corner (row wakeup). Note that the benches raise EN 0.3 us into a run that starts
+from rest, and the power-on reset releases the logic only 0.66 to 1.09 us into it, so the wake count there
+starts late; the wake-up from a supply that has stayed up is not measured yet.
 
 When EN falls the logic is reset at once, with no clock edge, and its supply is switched off. VALID falls and
 CODE clears within a few gate delays, so a VALID pulse in progress ends early and its code is lost; VALID and
@@ -99,10 +101,13 @@ corners are typical (tt, 1.20 V, 27 C), slow and cold (ss, 1.08 V, 0 C, wcs pass
 | Routing violations, setup and hold slack at the flow's slow and fast corners with a 5% derate | 0, at least 0 ns, at least 0 ns | 0, 3.517, 0.124 | | | 0.124 ns | flow | met |
 | OTA phase margin of the drawn core alone | at least 60 deg | 86.0 | 88.6 | 85.2 | 25.2 deg | extracted | met |
 
-Source says what each row ran on. "Extracted" rows simulate the MDAC core (OTA, capacitor array and
-switches) from its drawn layout and the rest of the circuit from the schematics; "schematic" rows run on the
-schematics alone; "model" rows come from the behavioural model (doc/model.md) with parameters from block
-simulations at the same corner, 30 mismatch samples a corner; "RTL" and "flow" rows come from the logic.
+Source says what each row ran on. "Extracted" rows simulate the MDAC core (OTA, capacitor array and switches)
+from its drawn layout and the rest of the circuit from the schematics; "schematic" rows run on the schematics
+alone; "model" rows come from the behavioural model (doc/model.md) with parameters from block simulations at
+the same corner, 30 mismatch samples a corner; "RTL" and "flow" rows come from the logic. The model takes each
+pair's ratio from cap_ratio and leaves out the static part of the residue error (about 0.27% of the output),
+which the transistor stage has. Its DNL and INL are therefore lower, and its SNDR higher, than that stage
+gives.
 
 The missed rows are open in `signoff/pending` with their reasons. The OTA's fold sources now carry 1.3 to
 1.45 times its tail, so a full-scale step no longer starves a fold node, and the residue settles by 45 ns at

@@ -26,7 +26,7 @@ through the same correction as the logic (`model/correction.py`).
 
 | Symbol | Meaning | Taken from |
 |---|---|---|
-| r | Cs/Cf of each pair, mean of the two sides | `cap_ratio`: charge through the core's own switches from each bottom-plate node to a held summing node, so the wiring of the extracted core counts |
+| r | Cs/Cf of each pair, mean of the two sides | `cap_ratio`: charge through the core's own switches from each bottom-plate node to a held summing node, so the wiring of the extracted core counts. It leaves out the static residue error of the transistor stage (row residue_error). |
 | A, A(vref) | OTA open-loop gain at 0 V and at +-0.4 V output | `ota_model`: the OTA with the switch and capacitor loads of the MDAC states |
 | beta_a, beta_t | feedback factors in amplify and in transfer | `ota_model`: the loop gain by Tian's method at 1 kHz, over A |
 | tau | closed-loop time constant in amplify | `ota_model`: 1 / (2 pi f_u) of that loop gain |

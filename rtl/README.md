@@ -15,7 +15,7 @@ After reset the sequencer holds the stage for WAKE cycles (W0 to W9 with the def
 | C2, C4, C6, C8 | 1 | 0 | 0 | 0 | 0 |
 | C9 | 0 | 0 | 1 | 0 | 1 |
 
-The state is a wake flag and a count. A count that no cycle uses (10 to 15, or WAKE and above while waking) goes back to W0 at the next edge, so a corrupted state costs one wake-up and never locks the sequencer. WAKE must be at least 2, because W0 is also the reset state.
+The state is a wake flag and a count. A count that no cycle uses (10 to 15, or WAKE and above while waking) goes back to W0 at the next edge, so a corrupted state costs one wake-up and never locks the sequencer. The sample under conversion is lost, and its VALID still comes, with a code of the wake cycles' decisions. WAKE must be at least 2, because W0 is also the reset state.
 
 ## Reset
 
@@ -27,7 +27,7 @@ DP and DN are shifted into two nine-bit registers at every edge. At the edge tha
 
 CODE = 512 + sum over k = 1..9 of D(k) 2^(9-k), less 1 where D10 = -1,
 
-computed as plus + ~minus + ~DN with plus and minus the two registers, and raises VALID for C1. The first conversion after reset has no predecessor, so its C1 has no VALID. The nth VALID after reset carries the input that the nth TRACK pulse sampled. For example, an input of +0.17 V gives D = +1, 0, -1, +1, 0, -1, 0, +1, 0, -1 and CODE = 512 + 256 - 64 + 32 - 8 + 2 - 1 = 729.
+computed as plus + ~minus + ~DN with plus and minus the two registers, and raises VALID for C1. The first conversion after reset has no predecessor, so its C1 has no VALID. The nth VALID after reset carries the input that the nth TRACK pulse sampled (after a corrupted sequencer state, one VALID carries no sample, see Sequence). For example, an input of +0.17 V gives D = +1, 0, -1, +1, 0, -1, 0, +1, 0, -1 and CODE = 512 + 256 - 64 + 32 - 8 + 2 - 1 = 729.
 
 model/correction.py is the reference of these equations.
 
